@@ -1,0 +1,3 @@
+.SUBCKT FILL2 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

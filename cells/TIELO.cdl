@@ -1,0 +1,5 @@
+.SUBCKT TIELO Y VDD VSS
+*.PININFO Y:O VDD:B VSS:B
+MP0 gate gate VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MN0 Y gate VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+.ENDS
