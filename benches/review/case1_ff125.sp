@@ -1,0 +1,8 @@
+* case 1: fallen-node hold after the spacer, ff, 1.32 V, 125 C, outside our corners
+.lib cornerMOSlv.lib mos_ff
+.include csa_sum.inc
+.temp 125
+.param vdd = 1.32
+.param tstop = 200u
+.include case1.inc
+.end

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn, by reviewers who saw only
+the specification and the plan and worked concrete cases through it. Each
+row below is a fault that they could show, with the change made to the plan
+and what covers it. Rows whose part is not built yet name the step that will
+add the test, and say so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The macro's tree row mirrored about VSS keeps its NWell 2.52 um from
+       the slice row and holds no tie, so its PMOS break LU.a and float.
+     - high
+     - The tree row is mirrored about VDD and shares the slice row's NWell.
+       Each row carries a TAP at every slice pitch.
+     - Not yet run. Step 5 adds ``signoff`` drc and lvs of both macros and a
+       tiler test of the TAP spacing.
+   * - R2
+     - Magic grows pSD only inside each cell, so two abutted cells with
+       different PMOS tops leave a pSD gap of 0.18 um (pSD.b).
+     - high
+     - A fixed pSD band from y = 1.26 to 3.14 is set as a mask hint in every
+       cell. TAP cuts it only over its well tie.
+     - ``signoff`` abutment of every pair and flip, run in this step; the
+       test ``template-2.1``.
+   * - R3
+     - A routed block drawn before the dynamic cells cannot use every row
+       cell, so the routed check can never pass from step 4 on.
+     - high
+     - The block uses every row cell and gains one dual-rail slice when the
+       dynamic cells land.
+     - Not yet run. Step 3 adds the routed block.
+   * - R4
+     - Without a foot a block keeps evaluating while PC_N is low, overwrites
+       data its successor still holds, and powers up with 11 on its rails.
+     - high
+     - An NMOS foot on PC_N under each tree. PRE stays high at power-up until
+       DONE is low.
+     - Not yet run. Steps 4 and 6 add the cells and the functional bench
+       with early operands and a cold start.
+   * - R5
+     - The leaf cells were modelled as plain functions of the operands,
+       without the hold until PRE rises and without operand-to-rail arcs.
+     - high
+     - Functions gated by precharge for the states that ``signoff`` walks,
+       a Verilog model that holds, and operand-to-rail arcs.
+     - Not yet run. Steps 4 to 6.
+   * - R6
+     - A 7 x 7 macro Liberty with ``reset`` in the ngspice loop cannot finish
+       in the CI budget on 2 cores.
+     - high
+     - ``alter`` loops without ``reset``, a small index for macros, arcs
+       measured together, and a measured budget.
+     - Measured for the template cells in this step (the flow notes). The
+       macro part is not yet run.
+   * - R7
+     - The skew margin compared a 25 ps gate delay with a 200 ps evaluation
+       spread that the staggered operands cause by themselves.
+     - medium
+     - Skew is the spread of the precharged nodes' rise after one PRE edge,
+       with operands switching together. The evaluation spread gates
+       nothing.
+     - Not yet run. Step 7.
+   * - R8
+     - The droop limit used only the inverter's switching point, while the
+       completion NAND2 with both inputs falling switches higher.
+     - medium
+     - The threshold is the higher of the two switching points in the same
+       sample.
+     - Not yet run. Step 7, with a DC sweep of both switching points.
+   * - R9
+     - A pSD band ending at y = 3.02 encloses a PMOS gate reaching 2.74 by
+       only 0.28 um (pSD.i).
+     - medium
+     - The band reaches y = 3.14.
+     - ``signoff`` drc of each cell, run in this step.
+   * - R10
+     - With 0.31 um rails a Via1 landing on Metal1 track 1 or 6 is 0.16 um
+       from the rail (M1.b).
+     - medium
+     - Rails are 0.26 um wide, and tracks 1 and 6 carry no long run beside
+       a rail.
+     - Tests ``template-1.1`` to ``template-1.4`` (Magic DRC of a landing on
+       tracks 1 and 6, 0.01 um nearer the rail, and with 0.31 um rails).
+   * - R11
+     - A tapcell distance of 35 um leaves the top row of an odd row count
+       with ties 70 um apart (LU.a).
+     - medium
+     - Tapcell distance 18 um.
+     - Not yet run. Step 3, with an odd number of rows.
+   * - R12
+     - Magic 8.3.629 saves the pSD mask hint as an empty string, so a cell
+       judged from its .mag loses the band.
+     - high
+     - The layout view is the GDS written in the cell script's own session.
+       Anything that assembles cells reads that GDS.
+     - ``signoff`` with ``layout = "build/gds/{cell}.gds"``; the tests
+       ``template-2.1`` and ``template-2.3`` (a GDS written from the reloaded
+       .mag has no band).
+   * - R13
+     - A TAP drawn with ``ntap`` and ``ptap`` also writes nBuLay and
+       Substrate and breaks NBL.b, NBL.c and NBL.f.
+     - medium
+     - Ties use ``nsd`` with ``nsc`` and ``psd`` with ``psc``.
+     - ``signoff`` drc of TAP alone and in the abutment rows, run in this
+       step.
