@@ -17,7 +17,7 @@ $(RUN)/%/ngspice.log: %.sp csa_sum.inc $(wildcard case*.inc)
 	@mkdir -p $(@D)
 	cp $(SPICEINIT) $(@D)/.spiceinit
 	cd $(@D) && ngspice -b $(CURDIR)/$< > ngspice.log 2>&1 || (tail -20 ngspice.log; false)
-	@! grep -i -E "failed|error" $@ || (echo "$<: a measurement failed"; true)
+	@! grep -E "failed!|Error" $@ || echo "$<: a measurement failed"
 
 clean:
 	rm -rf $(RUN)

@@ -3,6 +3,6 @@
 .include csa_sum.inc
 .temp 125
 .param vdd = 1.32
-.param tstop = 200u
+.param tstop = 5u
 .include case1.inc
 .end

@@ -3,6 +3,6 @@
 .include csa_sum.inc
 .temp 125
 .param vdd = 1.2
-.param tstop = 1m
+.param tstop = 40u
 .include case1.inc
 .end

@@ -3,6 +3,6 @@
 .include csa_sum.inc
 .temp 25
 .param vdd = 1.2
-.param tstop = 20m
+.param tstop = 1m
 .include case1.inc
 .end

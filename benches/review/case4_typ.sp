@@ -1,4 +1,4 @@
-* case 4: droop after PRE rises with operands valid, against the ring order
+* case 4: droop after PRE rises with operands valid against the ring order, typ_1p20V_25C
 .lib cornerMOSlv.lib mos_tt
 .include csa_sum.inc
 .temp 25
@@ -6,6 +6,11 @@
 .param tr = 0.1n
 
 Vdd vdd 0 {vdd}
+
+* SWITCHING POINTS
+Vsweep sweep 0 0
+xinv sweep swept_inv vdd 0 INV
+xnand sweep sweep swept_nand vdd 0 NAND2
 
 * ORDER A: PRE RISES WITH OPERANDS VALID
 * Word one is S = 1, C = 1, D = 0 (XF falls), word two S = 1, C = 1, D = 1,
@@ -27,6 +32,11 @@ xb stb 0 ctb 0 dtb dfb pcb xtb xfb footb ytb yfb doneb vdd 0 CSA_SUM_CORE
 
 .control
 set num_threads = 1
+set noinit
+dc Vsweep 0 1.2 0.0005
+meas dc vm_inv when v(swept_inv)=v(sweep)
+meas dc vm_nand when v(swept_nand)=v(sweep)
+
 tran 2p 12n
 
 * INNER NODES BEFORE WORD TWO
