@@ -6,15 +6,13 @@ export OMP_NUM_THREADS := 1
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG  := signoff/stageslice.toml
-N       ?= 16
 
 CELLS := INV_X1 BUF_X2 TIEHI TIELO TAP FILL1 FILL2 FILL4
-CHAR_CELLS := $(CELLS)
 
 .PHONY: all layout extract views check test signoff clean
 .DELETE_ON_ERROR:
 
-all: layout extract lib verilog
+all: layout extract
 
 # LAYOUT
 layout: $(CELLS:%=build/gds/%.gds)
@@ -34,15 +32,11 @@ build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.cdl) $(CONFI
 
 $(CELLS:%=build/extracted/%.spice): build/extracted/.done
 
-include char/char.mk
-
 # COMMITTED VIEWS
 # Refreshes the committed copies from build/. CI never runs this, so that
 # signoff can compare what was committed with what was just rebuilt.
 views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
-	cp build/lib/stageslice_*.lib lib/
-	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # CHECKS
 test:
@@ -51,7 +45,10 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-check: all
+JOBS ?= $(shell nproc)
+
+check:
+	$(MAKE) -j$(JOBS) all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run $(CONFIG) || status=1; \
