@@ -45,7 +45,7 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 check:
 	$(MAKE) -j$(JOBS) all
