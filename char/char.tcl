@@ -1,0 +1,428 @@
+source [file join [file dirname [file normalize [info script]]] library.tcl]
+
+namespace eval char {
+    variable start_ns 0.05   ;# input edge begins here, after the operating point
+    variable settled 0.02    ;# share of the swing an output may still lack at the window's end
+    variable fields {tin tout tearly tlate qin qvdd iin0 iin1 ivdd0 ivdd1 ystart yend}
+}
+
+# NGSPICE
+proc char::models {corner} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    if {![file readable $path]} {
+        fail "cannot read the device models $path"
+    }
+    return ".lib \"$path\" [dict get [corner $corner] section]"
+}
+
+proc char::subckt_ports {netlist cell} {
+    set text [read_file $netlist]
+    if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $text -> ports]} {
+        fail "$netlist has no .subckt $cell"
+    }
+    string trim $ports
+}
+
+proc char::header {description corner netlist} {
+    set cell [dict get $description name]
+    set ports [subckt_ports $netlist $cell]
+    if {[string toupper $ports] ne [string toupper [dict get $description ports]]} {
+        fail "$netlist gives $cell the ports $ports, and char/cells.tcl [dict get $description ports]"
+    }
+    set vdd [dict get [corner $corner] vdd]
+    lassign [dict get $description supplies] power ground
+    set lines [list "* $cell at $corner" [models $corner] ".include \"[file normalize $netlist]\""]
+    lappend lines ".temp [dict get [corner $corner] temp]" \
+        ".option method=gear reltol=1e-3 chgtol=1e-16" \
+        "v$power $power 0 $vdd" "v$ground $ground 0 0" \
+        "xdut [dict get $description ports] $cell"
+    join $lines \n
+}
+
+proc char::ngspice {folder deck} {
+    global env
+    variable root
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $init]} {
+        fail "cannot read $init"
+    }
+    if {[auto_execok ngspice] eq {}} {
+        fail "ngspice is not on PATH"
+    }
+    file mkdir $folder
+    file copy -force $init [file join $folder .spiceinit]
+    write_file [file join $folder deck.sp] $deck
+    file delete [file join $folder ngspice.log]
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b deck.sp > ngspice.log 2>@1
+    } on error {message} {
+        fail "ngspice failed in $folder: $message"
+    } finally {
+        cd $here
+    }
+    file join $folder ngspice.log
+}
+
+# MEASUREMENTS
+# Reads the CHAR lines of a log: one for each label, each with every field.
+proc char::measurements {log labels fields} {
+    set text [read_file $log]
+    foreach pattern {{^\s*Error\M.*} {^.*\mfailed!?\s*$} {.*[Tt]imestep too small.*} {.*simulation\(s\) aborted.*}} {
+        if {[regexp -line $pattern $text line]} {
+            fail "$log: [string trim $line]"
+        }
+    }
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^CHAR\s+(\S+)\s*(.*)$} $line -> label rest]} continue
+        if {[dict exists $found $label]} {
+            fail "$log: two lines for $label"
+        }
+        set values [dict create]
+        foreach word $rest {
+            if {![regexp {^([a-z0-9_]+)=(.*)$} $word -> key value]} {
+                fail "$log: unparsed word \"$word\" in: $line"
+            }
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                fail "$log: $key of $label is \"$value\", not a number"
+            }
+            dict set values $key $value
+        }
+        foreach key $fields {
+            if {![dict exists $values $key]} {
+                fail "$log: $label has no $key in: $line"
+            }
+        }
+        dict set found $label $values
+    }
+    foreach label $labels {
+        if {![dict exists $found $label]} {
+            fail "$log: no measurement line for $label"
+        }
+    }
+    return $found
+}
+
+proc char::inside {what time stop} {
+    if {$time > $stop} {
+        fail "$what ends at [format %.4g $time] ns, past the window's end at [format %.4g $stop] ns"
+    }
+}
+
+# ARC RUN
+# A straight ramp whose 20 to 80 % time is the index slew; it is centred on
+# the input threshold, and the window after it grows with the load.
+proc char::schedule {description arc corner slews loads} {
+    variable thresholds
+    variable start_ns
+    foreach slew $slews { foreach load $loads { check_point $slew $load } }
+    lassign [dict get $description window] base per_pf
+    set share [expr {([dict get $thresholds upper] - [dict get $thresholds lower]) / 100.0}]
+    set points {}
+    foreach state [dict get $arc states] {
+        foreach edge {rise fall} {
+            foreach slew $slews {
+                foreach load $loads {
+                    set ramp [expr {$slew / $share}]
+                    lappend points [dict create state $state edge $edge slew $slew load $load ramp $ramp \
+                        middle [expr {$start_ns + $ramp * [dict get $thresholds input] / 100.0}] \
+                        stop [expr {$start_ns + $ramp + $base + $per_pf * $load}]]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+proc char::arc_deck {description arc corner netlist points} {
+    variable thresholds
+    variable start_ns
+    variable loads
+    set vdd [dict get [corner $corner] vdd]
+    set related [dict get $arc related]
+    set output [dict get $arc output]
+    set negative [expr {[dict get $arc sense] eq "negative_unate"}]
+    set level(input) [expr {$vdd * [dict get $thresholds input] / 100.0}]
+    set level(output) [expr {$vdd * [dict get $thresholds output] / 100.0}]
+    set level(lower) [expr {$vdd * [dict get $thresholds lower] / 100.0}]
+    set level(upper) [expr {$vdd * [dict get $thresholds upper] / 100.0}]
+    set power [lindex [dict get $description supplies] 0]
+
+    set lines [list [header $description $corner $netlist]]
+    lappend lines "v$related $related 0 pwl(0 0 1n $vdd)"
+    foreach pin [dict get $description inputs] {
+        if {$pin ne $related} {
+            lappend lines "v$pin $pin 0 0"
+        }
+    }
+    foreach pin [dict get $description outputs] {
+        lappend lines "c$pin $pin 0 [lindex $loads 0]p"
+    }
+    lappend lines .control "set num_threads=1"
+
+    # One loop for each side state and input edge, over the grid
+    set groups [dict create]
+    set k 0
+    foreach point $points {
+        dict lappend groups [list [dict get $point state] [dict get $point edge]] [incr k]
+    }
+    dict for {key numbers} $groups {
+        lassign $key state edge
+        set first [lindex $numbers 0]
+        set out [expr {($edge eq "rise") != $negative ? "rise" : "fall"}]
+        lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+        lassign [expr {$out eq "rise" ? [list lower upper] : [list upper lower]}] early late
+        dict for {pin value} $state {
+            lappend lines "alter v$pin = [expr {$value ? $vdd : 0}]"
+        }
+        set names {loads ends stops steps}
+        foreach name $names { set list($name) {} }
+        foreach number $numbers {
+            set point [lindex $points [expr {$number - 1}]]
+            lappend list(loads) [dict get $point load]p
+            lappend list(ends) [format %.6gn [expr {$start_ns + [dict get $point ramp]}]]
+            lappend list(stops) [format %.6gn [dict get $point stop]]
+            lappend list(steps) [format %.4gp [step [dict get $point ramp] [dict get $point load]]]
+        }
+        foreach name $names {
+            lappend lines "set $name = ( $list($name) )"
+        }
+        lappend lines "foreach k [lmap number $numbers {expr {$number - $first + 1}}]" \
+            "  alter c$output = \$loads\[\$k\]" \
+            "  alter @v$related\[pwl\] = \[ 0 $from ${start_ns}n $from \$ends\[\$k\] $to \]" \
+            "  tran \$steps\[\$k\] \$stops\[\$k\]" \
+            "  meas tran tin when v($related)=$level(input) $edge=1" \
+            "  meas tran tout when v($output)=$level(output) $out=1" \
+            "  meas tran tearly when v($output)=$level($early) $out=1" \
+            "  meas tran tlate when v($output)=$level($late) $out=1" \
+            "  let last = length(time) - 1" \
+            "  let tend = time\[last\]" \
+            "  meas tran qin integ i(v$related) from=0 to=\$&tend" \
+            "  meas tran qvdd integ i(v$power) from=0 to=\$&tend" \
+            "  let iin0 = i(v$related)\[0\]" \
+            "  let iin1 = i(v$related)\[last\]" \
+            "  let ivdd0 = i(v$power)\[0\]" \
+            "  let ivdd1 = i(v$power)\[last\]" \
+            "  let ystart = v($output)\[0\]" \
+            "  let yend = v($output)\[last\]" \
+            "  let number = \$k + [expr {$first - 1}]" \
+            "  echo \"CHAR p\$&number tin=\$&tin tout=\$&tout tearly=\$&tearly tlate=\$&tlate qin=\$&qin qvdd=\$&qvdd iin0=\$&iin0 iin1=\$&iin1 ivdd0=\$&ivdd0 ivdd1=\$&ivdd1 ystart=\$&ystart yend=\$&yend\"" \
+            "  destroy all" \
+            "end"
+    }
+    lappend lines quit .endc .end
+    join $lines \n
+}
+
+# The step limit, in ps, follows the faster of the input ramp and an output
+# edge guessed from the load, since a light load switches within a few steps
+# of a long ramp otherwise.
+proc char::step {ramp load} {
+    expr {max(1.0, min(20.0, 1000 * $ramp / 50, (5 + 4000 * $load) / 50))}
+}
+
+# Figures of one point, in ns, pF and pJ
+proc char::point_figures {point values vdd negative} {
+    variable settled
+    set out [expr {([dict get $point edge] eq "rise") != $negative ? "rise" : "fall"}]
+    set middle [dict get $point middle]
+    set stop [dict get $point stop]
+    dict with values {}
+    set before [expr {$out eq "rise" ? 0 : $vdd}]
+    set after [expr {$out eq "rise" ? $vdd : 0}]
+    set where "[dict get $point edge] at slew [dict get $point slew] ns, load [dict get $point load] pF, [state_text [dict get $point state]]"
+    if {abs($ystart - $before) > 0.1 * $vdd} {
+        fail "the output starts at $ystart V, not at $before V ($where)"
+    }
+    if {abs($yend - $after) > $settled * $vdd} {
+        fail "the output is at $yend V at the window's end, not yet within [expr {100 * $settled}] % of $after V ($where)"
+    }
+    inside "the output edge ($where)" [expr {$tlate * 1e9}] $stop
+    set delay [expr {($tout - $tin) * 1e9}]
+    set slew [expr {($tlate - $tearly) * 1e9}]
+    if {$slew <= 0} {
+        fail "the output makes a slew of $slew ns ($where)"
+    }
+    set window [expr {$stop * 1e-9}]
+    set split [expr {$middle * 1e-9}]
+    set charge [expr {-($qin - $iin0 * $split - $iin1 * ($window - $split))}]
+    set capacitance [expr {abs($charge) / $vdd * 1e12}]
+    if {$charge * ([dict get $point edge] eq "rise" ? 1 : -1) <= 0} {
+        fail "the input source gives a charge of $charge C on its [dict get $point edge] ($where)"
+    }
+    set supplied [expr {-$vdd * ($qvdd - $ivdd0 * $split - $ivdd1 * ($window - $split))}]
+    if {$out eq "rise"} {
+        set supplied [expr {$supplied - [dict get $point load] * 1e-12 * $vdd * $vdd}]
+    }
+    dict create out $out delay $delay slew $slew capacitance $capacitance energy [expr {$supplied * 1e12}]
+}
+
+proc char::characterise_arc {description arcname corner netlist folder slews loads} {
+    set arc {}
+    foreach candidate [dict get $description arcs] {
+        if {[dict get $candidate name] eq $arcname} {
+            set arc $candidate
+        }
+    }
+    if {$arc eq {}} {
+        fail "[dict get $description name] has no arc $arcname (arcs: [lmap candidate [dict get $description arcs] {dict get $candidate name}])"
+    }
+    set points [schedule $description $arc $corner $slews $loads]
+    set log [ngspice $folder [arc_deck $description $arc $corner $netlist $points]]
+    set labels {}
+    for {set k 1} {$k <= [llength $points]} {incr k} {
+        lappend labels p$k
+    }
+    variable fields
+    set found [measurements $log $labels $fields]
+
+    set vdd [dict get [corner $corner] vdd]
+    set negative [expr {[dict get $arc sense] eq "negative_unate"}]
+    set states [dict get $arc states]
+    set figures [dict create]
+    foreach point $points label $labels {
+        set figure [point_figures $point [dict get $found $label] $vdd $negative]
+        dict lappend figures [list [dict get $point edge] [lsearch -exact $states [dict get $point state]]] $figure
+    }
+
+    set result [dict create cell [dict get $description name] corner $corner arc $arcname \
+        related [dict get $arc related] output [dict get $arc output] sense [dict get $arc sense] \
+        when [dict get $arc when] states $states slews $slews loads $loads]
+    foreach edge {rise fall} {
+        set delays {}
+        set transitions {}
+        set energies {}
+        set capacitances {}
+        set capacitances_by_state {}
+        for {set s 0} {$s < [llength $states]} {incr s} {
+            set rows [dict get $figures [list $edge $s]]
+            lappend delays [lmap row $rows {dict get $row delay}]
+            lappend transitions [lmap row $rows {dict get $row slew}]
+            lappend energies [lmap row $rows {dict get $row energy}]
+            lappend capacitances_by_state [lmap row $rows {dict get $row capacitance}]
+            lappend capacitances {*}[lindex $capacitances_by_state end]
+            set out [dict get [lindex $rows 0] out]
+        }
+        set picks [slowest $delays]
+        set at -1
+        dict set result cell_$out [lmap pick $picks {lindex $delays $pick [incr at]}]
+        set at -1
+        dict set result ${out}_transition [lmap pick $picks {lindex $transitions $pick [incr at]}]
+        dict set result ${out}_power [lmap column [transpose $energies] {mean $column}]
+        dict set result slowest_state_$out [lmap pick $picks {state_text [lindex $states $pick]}]
+        dict set result ${edge}_capacitance [list [mean $capacitances] \
+            [tcl::mathfunc::min {*}$capacitances] [tcl::mathfunc::max {*}$capacitances]]
+        dict set result ${edge}_capacitance_points [lmap column [transpose $capacitances_by_state] {mean $column}]
+    }
+    return $result
+}
+
+# LEAKAGE RUN
+proc char::leakage_deck {description corner netlist} {
+    set vdd [dict get [corner $corner] vdd]
+    set power [lindex [dict get $description supplies] 0]
+    set inputs [dict get $description inputs]
+    set lines [list [header $description $corner $netlist]]
+    foreach pin $inputs {
+        lappend lines "v$pin $pin 0 0"
+    }
+    lappend lines ".option gmin=1e-15" .control "set num_threads=1"
+
+    # An input held high feeds gate leakage, so every source counts
+    set k 0
+    foreach state [side_states $inputs] {
+        incr k
+        set terms [list "$vdd * i(v$power)"]
+        dict for {pin value} $state {
+            lappend lines "alter v$pin = [expr {$value ? $vdd : 0}]"
+            if {$value} {
+                lappend terms "$vdd * i(v$pin)"
+            }
+        }
+        lappend lines op "let power = -([join $terms { + }])" "echo \"CHAR s$k power=\$&power\"" "destroy all"
+    }
+    lappend lines quit .endc .end
+    join $lines \n
+}
+
+proc char::characterise_leakage {description corner netlist folder} {
+    set log [ngspice $folder [leakage_deck $description $corner $netlist]]
+    set states [side_states [dict get $description inputs]]
+    set labels {}
+    for {set k 1} {$k <= [llength $states]} {incr k} {
+        lappend labels s$k
+    }
+    set found [measurements $log $labels power]
+    set powers {}
+    foreach label $labels state $states {
+        set watts [dict get $found $label power]
+        if {$watts < -1e-15} {
+            fail "$log: the supply takes $watts W back in [state_text $state]"
+        }
+        lappend powers [format %.6g [expr {$watts * 1e12}]]
+    }
+    dict create cell [dict get $description name] corner $corner arc leakage \
+        states $states leakage $powers mean [format %.6g [mean $powers]]
+}
+
+# MAIN
+proc char::main {arguments} {
+    variable root
+    variable slews
+    variable loads
+    set options [dict create -slews $slews -loads $loads -netlist {} -folder {}]
+    if {[llength $arguments] % 2} {
+        fail "usage: tclsh char/char.tcl -corner CORNER -cell CELL -arc ARC \[-slews LIST -loads LIST -netlist FILE -folder DIR\]"
+    }
+    foreach {key value} $arguments {
+        if {$key ni {-corner -cell -arc -slews -loads -netlist -folder}} {
+            fail "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    foreach key {-corner -cell -arc} {
+        if {![dict exists $options $key]} {
+            fail "$key is missing"
+        }
+    }
+    set cell [dict get $options -cell]
+    set corner [dict get $options -corner]
+    set arc [dict get $options -arc]
+    corner $corner
+    set description [describe $cell]
+    set netlist [dict get $options -netlist]
+    if {$netlist eq {}} {
+        set netlist [file join $root build extracted $cell.spice]
+    }
+    set folder [dict get $options -folder]
+    if {$folder eq {}} {
+        set folder [run_folder $corner $cell $arc]
+    }
+    file delete [file join $folder result.tcl]
+    if {$arc eq "leakage"} {
+        set result [characterise_leakage $description $corner $netlist $folder]
+    } else {
+        set result [characterise_arc $description $arc $corner $netlist $folder \
+            [dict get $options -slews] [dict get $options -loads]]
+    }
+    write_result [file join $folder result.tcl] $result
+    return [file join $folder result.tcl]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

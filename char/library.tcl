@@ -1,0 +1,366 @@
+package require Tcl 8.6
+
+namespace eval char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # CORNERS
+    variable corners {
+        typ_1p20V_25C   {section mos_tt vdd 1.20 temp 25}
+        slow_1p08V_125C {section mos_ss vdd 1.08 temp 125}
+    }
+
+    # GRID AND THRESHOLDS
+    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} ;# ns
+    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}       ;# pF
+    variable thresholds {input 50 output 50 lower 20 upper 80}      ;# percent of swing
+
+    variable cells [dict create]
+    variable kinds {logic tie tap fill}
+    variable keys {ports inputs outputs supplies kind function arcs verilog footprint window}
+}
+
+proc char::fail {message} {
+    return -code error -errorcode {CHAR FAIL} "char: $message"
+}
+
+proc char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        fail "no corner $name (known: [dict keys $corners])"
+    }
+    dict get $corners $name
+}
+
+# GRID POINTS
+proc char::check_point {slew load} {
+    variable slews
+    variable loads
+    foreach {value axis unit} [list $slew $slews ns $load $loads pF] {
+        if {![string is double -strict $value]} {
+            fail "grid value $value is not a number"
+        }
+        set low [lindex $axis 0]
+        set high [lindex $axis end]
+        if {$value < $low || $value > $high} {
+            fail "grid value $value $unit lies outside the table range $low to $high $unit"
+        }
+    }
+}
+
+# CELL DESCRIPTIONS
+proc char::cell {name body} {
+    variable cells
+    variable kinds
+    variable keys
+    if {[llength $body] % 2} {
+        fail "$name: the description is not a list of keys and values"
+    }
+    set description [dict merge {supplies {VDD VSS} inputs {} outputs {} function {} arcs {}
+        verilog {} footprint {} window {3 40}} $body]
+    foreach key [dict keys $description] {
+        if {$key ni $keys} {
+            fail "$name: unknown key $key"
+        }
+    }
+    foreach key {ports kind} {
+        if {![dict exists $description $key]} {
+            fail "$name: no $key"
+        }
+    }
+    set kind [dict get $description kind]
+    if {$kind ni $kinds} {
+        fail "$name: kind $kind is not one of $kinds"
+    }
+    set ports [dict get $description ports]
+    foreach group {inputs outputs supplies} {
+        foreach pin [dict get $description $group] {
+            if {$pin ni $ports} {
+                fail "$name: $group names $pin, which is not a port"
+            }
+        }
+    }
+    if {[llength $ports] != [llength [concat {*}[dict values [dict filter $description key inputs outputs supplies]]]]} {
+        fail "$name: ports $ports are not each exactly one input, output or supply"
+    }
+    if {"leakage" in $ports} {
+        fail "$name: a pin named leakage would share the leakage run folder"
+    }
+    dict set description name $name
+    dict set description arcs [arc_list $description]
+    dict set cells $name $description
+}
+
+proc char::describe {name} {
+    variable cells
+    variable root
+    if {![dict size $cells]} {
+        source [file join $root char cells.tcl]
+    }
+    if {![dict exists $cells $name]} {
+        fail "no cell $name in char/cells.tcl"
+    }
+    dict get $cells $name
+}
+
+# Arcs are checked against the function: each listed side state must make the
+# output follow the related pin with the stated sense, and the list must hold
+# every such state.
+proc char::arc_list {description} {
+    set name [dict get $description name]
+    set kind [dict get $description kind]
+    set inputs [dict get $description inputs]
+    set outputs [dict get $description outputs]
+    set functions [dict get $description function]
+    foreach output $outputs {
+        if {![dict exists $functions $output]} {
+            fail "$name: output $output has no function"
+        }
+        set used [names [dict get $functions $output]]
+        foreach pin $used {
+            if {$pin ni $inputs} {
+                fail "$name: the function of $output names $pin, which is not an input"
+            }
+        }
+    }
+    if {$kind eq "logic" && (![llength $inputs] || ![llength $outputs])} {
+        fail "$name: a logic cell needs inputs and outputs"
+    }
+    if {$kind eq "tie" && ([llength $inputs] || [llength $outputs] != 1)} {
+        fail "$name: a tie cell has one output and no input"
+    }
+    if {$kind in {tap fill} && [llength $inputs] + [llength $outputs]} {
+        fail "$name: a $kind cell has no logic pins"
+    }
+
+    set arcs {}
+    set seen {}
+    foreach arc [dict get $description arcs] {
+        set arc [dict merge {when {} states {{}}} $arc]
+        foreach key {related output sense} {
+            if {![dict exists $arc $key]} {
+                fail "$name: an arc has no $key"
+            }
+        }
+        lassign [lmap key {related output sense when states} {dict get $arc $key}] related output sense when states
+        if {![dict exists $arc name]} {
+            dict set arc name $related
+        }
+        set arcname [dict get $arc name]
+        if {$arcname in $seen} {
+            fail "$name: two arcs are named $arcname; give each a name"
+        }
+        lappend seen $arcname
+        if {$related ni $inputs || $output ni $outputs} {
+            fail "$name: arc $arcname runs from $related to $output, not from an input to an output"
+        }
+        if {$sense ni {positive_unate negative_unate}} {
+            fail "$name: arc $arcname has sense $sense; only unate arcs are characterised"
+        }
+        set sides [lsearch -all -inline -exact -not $inputs $related]
+        set wanted {}
+        foreach state [side_states $sides] {
+            set low [evaluate [dict get $functions $output] [dict merge $state [list $related 0]]]
+            set high [evaluate [dict get $functions $output] [dict merge $state [list $related 1]]]
+            if {$low == $high} continue
+            if {($high > $low) != ($sense eq "positive_unate")} {
+                fail "$name: arc $arcname is $sense, and with [state_text $state] it is not"
+            }
+            if {$when ne {} && ![evaluate $when $state]} continue
+            lappend wanted $state
+        }
+        set listed {}
+        foreach state $states {
+            if {[lsort [dict keys $state]] ne [lsort $sides]} {
+                fail "$name: arc $arcname lists the side state \{$state\}, which does not set exactly $sides"
+            }
+            lappend listed [dict create {*}[concat {*}[lmap pin $sides {list $pin [dict get $state $pin]}]]]
+        }
+        if {[lsort $listed] ne [lsort $wanted]} {
+            fail "$name: arc $arcname lists the side states \{$listed\}, and its function and when allow \{$wanted\}"
+        }
+        dict set arc states $wanted
+        lappend arcs $arc
+    }
+    if {$kind eq "logic"} {
+        foreach output $outputs {
+            foreach input [names [dict get $functions $output]] {
+                if {![llength [lsearch -all -exact [lmap arc $arcs {list [dict get $arc related] [dict get $arc output]}] [list $input $output]]]} {
+                    fail "$name: no arc from $input to $output"
+                }
+            }
+        }
+    }
+    return $arcs
+}
+
+# Every assignment of 0 and 1 to the pins, in counting order with the first pin highest
+proc char::side_states {pins} {
+    set states {}
+    for {set code 0} {$code < (1 << [llength $pins])} {incr code} {
+        set state [dict create]
+        set bit [llength $pins]
+        foreach pin $pins {
+            incr bit -1
+            dict set state $pin [expr {($code >> $bit) & 1}]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+proc char::state_text {state} {
+    if {![dict size $state]} {
+        return "no side input"
+    }
+    join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] &
+}
+
+# LIBERTY FUNCTIONS
+proc char::tokens {function} {
+    set text [string trim $function]
+    set found {}
+    while {$text ne {}} {
+        if {[regexp {^\s+(.*)$} $text -> text]} continue
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*|[01]|[!&*|+^()])(.*)$} $text -> token text]} {
+            lappend found $token
+            continue
+        }
+        fail "cannot read the function \"$function\" at \"$text\""
+    }
+    return $found
+}
+
+proc char::names {function} {
+    lsort -unique [lsearch -all -inline -regexp [tokens $function] {^[A-Za-z_]}]
+}
+
+# Liberty's ^ binds tighter than & and |, as Tcl's ^ does than && and ||.
+proc char::evaluate {function values} {
+    set text {}
+    foreach token [tokens $function] {
+        switch -regexp -- $token {
+            {^[A-Za-z_]} {
+                if {![dict exists $values $token]} {
+                    fail "the function \"$function\" names $token, which has no level"
+                }
+                set token [dict get $values $token]
+            }
+            {^[&*]$} { set token && }
+            {^[|+]$} { set token || }
+        }
+        append text " $token"
+    }
+    if {[catch {expr $text} level]} {
+        fail "cannot evaluate the function \"$function\": $level"
+    }
+    expr {$level ? 1 : 0}
+}
+
+# WORST SIDE STATE
+# Returns, for each grid point, the index of the state with the longest delay;
+# a tie goes to the first state.
+proc char::slowest {tables} {
+    if {![llength $tables]} {
+        fail "no side state to pick from"
+    }
+    set count [llength [lindex $tables 0]]
+    foreach table $tables {
+        if {[llength $table] != $count} {
+            fail "side states have tables of [llength [lindex $tables 0]] and [llength $table] points"
+        }
+    }
+    set picks {}
+    for {set at 0} {$at < $count} {incr at} {
+        set best 0
+        for {set state 1} {$state < [llength $tables]} {incr state} {
+            if {[lindex $tables $state $at] > [lindex $tables $best $at]} {
+                set best $state
+            }
+        }
+        lappend picks $best
+    }
+    return $picks
+}
+
+# LISTS
+proc char::mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc char::transpose {rows} {
+    set columns {}
+    for {set at 0} {$at < [llength [lindex $rows 0]]} {incr at} {
+        lappend columns [lmap row $rows {lindex $row $at}]
+    }
+    return $columns
+}
+
+# FILES
+proc char::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path: no such file"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc char::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path.part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.part $path
+}
+
+proc char::run_folder {corner cell job} {
+    variable root
+    file join $root build char $corner $cell $job
+}
+
+# Jobs of a cell: one per arc, and one for leakage
+proc char::jobs {cell} {
+    set description [describe $cell]
+    concat [lmap arc [dict get $description arcs] {dict get $arc name}] leakage
+}
+
+# AREA FROM LEF
+proc char::lef_area {path cell} {
+    set text [read_file $path]
+    set macro [string first "MACRO $cell\n" $text]
+    if {$macro < 0} {
+        fail "$path has no MACRO $cell"
+    }
+    set end [string first "END $cell" $text $macro]
+    if {$end < 0} {
+        fail "$path ends inside MACRO $cell"
+    }
+    set body [string range $text $macro $end]
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
+        || ![string is double -strict $width] || ![string is double -strict $height]} {
+        fail "$path gives MACRO $cell no readable SIZE"
+    }
+    format %.6g [expr {$width * $height}]
+}
+
+# RESULTS
+proc char::read_result {path} {
+    set text [read_file $path]
+    if {[catch {dict size $text}]} {
+        fail "$path is not a result file"
+    }
+    if {![dict exists $text complete] || [dict get $text complete] ne "yes"} {
+        fail "$path is incomplete"
+    }
+    return $text
+}
+
+proc char::write_result {path result} {
+    set text {}
+    dict for {key value} $result {
+        append text [list $key $value] \n
+    }
+    append text "complete yes\n"
+    write_file $path $text
+}

@@ -1,0 +1,282 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases char]
+source [file join $root char char.tcl]
+source [file join $root char merge.tcl]
+source [file join $root char verilog.tcl]
+set scratch [makeDirectory char_scratch]
+
+proc message {script} {
+    catch {uplevel 1 $script} result
+    return $result
+}
+
+# A point of an INV_X1 arc, input rising at slew 0.0966 ns and 23.4 fF
+proc point {edge args} {
+    dict merge [dict create state {} edge $edge slew 0.0966 load 0.0234 ramp 0.161 \
+        middle 0.1305 stop 4.147] $args
+}
+
+proc values {args} {
+    dict merge {tin 1.305e-10 tout 2.505e-10 tearly 2.0e-10 tlate 3.0e-10 qin -2.88e-15
+        qvdd -1e-15 iin0 0 iin1 0 ivdd0 0 ivdd1 0 ystart 1.2 yend 0} $args
+}
+
+proc rounded {figures} {
+    dict map {key value} $figures {
+        if {[string is double -strict $value]} { format %.6g $value } else { set value }
+    }
+}
+
+# GRID LIMITS
+test char-1.1 {the corners of the kit grid are accepted} -body {
+    char::check_point 0.0186 0.001
+    char::check_point 2.5074 0.3
+} -result {}
+
+test char-1.2 {a slew just under the least fails} -body {
+    char::check_point 0.0185 0.0234
+} -returnCodes error -match glob -result {*0.0185 ns lies outside*}
+
+test char-1.3 {a slew just past the greatest fails} -body {
+    char::check_point 2.5075 0.0234
+} -returnCodes error -match glob -result {*2.5075 ns lies outside*}
+
+test char-1.4 {a load just under the least fails} -body {
+    char::check_point 0.0966 0.00099
+} -returnCodes error -match glob -result {*0.00099 pF lies outside*}
+
+test char-1.5 {a load just past the greatest fails} -body {
+    char::check_point 0.0966 0.30001
+} -returnCodes error -match glob -result {*0.30001 pF lies outside*}
+
+test char-1.6 {a garbled grid value fails} -body {
+    char::check_point 0.0966x 0.0234
+} -returnCodes error -match glob -result {*is not a number*}
+
+# FIGURES OF ONE POINT
+# Hand figures: delay 250.5 - 130.5 ps, slew 300 - 200 ps, input charge
+# 2.88 fC over 1.2 V, supply charge 1 fC at 1.2 V.
+test char-2.1 {a falling output gives the hand figures} -body {
+    rounded [char::point_figures [point rise] [values] 1.2 1]
+} -result {out fall delay 0.12 slew 0.1 capacitance 0.0024 energy 0.0012}
+
+test char-2.2 {a rising output is charged for its load's CV2} -body {
+    set charge [expr {-(0.0234e-12 * 1.44 + 1e-15) / 1.2}]
+    rounded [char::point_figures [point fall] \
+        [values ystart 0 yend 1.2 qin 2.88e-15 qvdd $charge] 1.2 1]
+} -result {out rise delay 0.12 slew 0.1 capacitance 0.0024 energy 0.001}
+
+test char-2.3 {an output within 2 % of the rail at the window's end passes} -body {
+    dict get [char::point_figures [point rise] [values yend 0.0239] 1.2 1] delay
+} -match glob -result {0.12*}
+
+test char-2.4 {an output just over 2 % short of the rail fails} -body {
+    char::point_figures [point rise] [values yend 0.0241] 1.2 1
+} -returnCodes error -match glob -result {*not yet within 2.0 %*}
+
+test char-2.5 {an output that starts just over 10 % off its rail fails} -body {
+    char::point_figures [point rise] [values ystart 1.079] 1.2 1
+} -returnCodes error -match glob -result {*starts at 1.079 V*}
+
+test char-2.6 {an edge that ends 1 ps past the window fails} -body {
+    char::point_figures [point rise] [values tlate 4.148e-9] 1.2 1
+} -returnCodes error -match glob -result {*past the window's end*}
+
+test char-2.7 {an input charge of the wrong sign fails} -body {
+    char::point_figures [point rise] [values qin 2.88e-15] 1.2 1
+} -returnCodes error -match glob -result {*gives a charge of*}
+
+# SLOWEST SIDE STATE
+test char-3.1 {the slowest state is picked at each point} -body {
+    char::slowest {{0.1 0.3} {0.2 0.2}}
+} -result {1 0}
+
+test char-3.2 {the same states in the other order} -body {
+    char::slowest {{0.2 0.2} {0.1 0.3}}
+} -result {0 1}
+
+test char-3.3 {a tie goes to the first state} -body {
+    char::slowest {{0.2} {0.2}}
+} -result {0}
+
+test char-3.4 {tables of unequal length fail} -body {
+    char::slowest {{0.1 0.2} {0.3}}
+} -returnCodes error -match glob -result {*tables of 2 and 1 points}
+
+test char-3.5 {no state at all fails} -body {
+    char::slowest {}
+} -returnCodes error -match glob -result {*no side state*}
+
+# NGSPICE OUTPUT
+proc measured {log} {
+    char::measurements [file join $::cases $log] {p1 p2} $char::fields
+}
+
+test char-4.1 {both points of a good log are read} -body {
+    dict get [measured good.log] p2 tout
+} -result 3.005e-10
+
+test char-4.2 {a missing log fails} -body {
+    measured none.log
+} -returnCodes error -match glob -result {*no such file}
+
+test char-4.3 {a log without one point fails} -body {
+    measured missing_point.log
+} -returnCodes error -match glob -result {*no measurement line for p2}
+
+test char-4.4 {a point given twice fails} -body {
+    measured twice.log
+} -returnCodes error -match glob -result {*two lines for p1}
+
+test char-4.5 {a nan fails} -body {
+    measured nan.log
+} -returnCodes error -match glob -result {*tout of p2 is "nan", not a number}
+
+test char-4.6 {an empty value fails} -body {
+    measured empty_value.log
+} -returnCodes error -match glob -result {*tout of p2 is "", not a number}
+
+test char-4.7 {a missing field fails} -body {
+    measured no_field.log
+} -returnCodes error -match glob -result {*p2 has no tlate*}
+
+test char-4.8 {an unparsed word fails} -body {
+    measured unparsed.log
+} -returnCodes error -match glob -result {*unparsed word "tout"*}
+
+test char-4.9 {a failed measure fails} -body {
+    measured meas_failed.log
+} -returnCodes error -match glob -result {*fall=1 failed!}
+
+test char-4.10 {an ngspice error fails} -body {
+    measured error.log
+} -returnCodes error -match glob -result {*Error: measure*}
+
+test char-4.11 {a line cut short fails} -body {
+    measured cut.log
+} -returnCodes error -match glob -result {*p2 has no qin*}
+
+# LEAKAGE
+test char-5.1 {an input held high counts in the leakage} -body {
+    set netlist [makeFile ".subckt INV_X1 A Y VDD VSS\n.ends INV_X1" inv.spice $scratch]
+    set deck [char::leakage_deck [char::describe INV_X1] typ_1p20V_25C $netlist]
+    regexp -all -inline -line {^let power = .*$} $deck
+} -result {{let power = -(1.20 * i(vVDD))} {let power = -(1.20 * i(vVDD) + 1.20 * i(vA))}}
+
+test char-5.2 {a netlist whose ports differ fails} -body {
+    set netlist [makeFile ".subckt INV_X1 Y A VDD VSS\n.ends INV_X1" swapped.spice $scratch]
+    char::leakage_deck [char::describe INV_X1] typ_1p20V_25C $netlist
+} -returnCodes error -match glob -result {*gives INV_X1 the ports Y A VDD VSS*}
+
+test char-5.3 {an unknown cell fails} -body {
+    char::describe nokit_inv
+} -returnCodes error -match glob -result {*no cell nokit_inv*}
+
+test char-5.4 {an unknown corner fails} -body {
+    char::corner nokit_typ
+} -returnCodes error -match glob -result {*no corner nokit_typ*}
+
+# RESULTS
+test char-6.1 {a missing result fails the merge} -body {
+    char::merge typ_1p20V_25C INV_X1 [file join $root build lef {{cell}.lef}] [file join $scratch none]
+} -returnCodes error -match glob -result {*INV_X1/A/result.tcl: no such file}
+
+test char-6.2 {a result without its last line fails} -body {
+    char::read_result [makeFile "cell INV_X1\ncorner typ_1p20V_25C" cut.tcl $scratch]
+} -returnCodes error -match glob -result {*is incomplete}
+
+test char-6.3 {a result of another corner fails} -body {
+    char::check_result {cell INV_X1 corner slow_1p08V_125C arc A} INV_X1 typ_1p20V_25C A
+} -returnCodes error -match glob -result {*names corner slow_1p08V_125C}
+
+# LIBERTY
+proc small {{file small.lib}} {
+    liberty::read [file join $::cases $file]
+}
+
+proc arc {library cell} {
+    lindex [dict get [liberty::cell_named $library $cell] pins Y timings] 0
+}
+
+test char-7.1 {a table takes its index from the template} -body {
+    liberty::entry [dict get [arc [small] INV_X1] tables cell_rise] 0.0966 0.0234
+} -result 0.2004
+
+test char-7.2 {a point between grid values is refused} -body {
+    liberty::entry [dict get [arc [small] INV_X1] tables cell_rise] 0.05 0.0234
+} -returnCodes error -match glob -result {*not a grid point*}
+
+test char-7.3 {a table one value short fails} -body {
+    small short_table.lib
+} -returnCodes error -match glob -result {*cell_rise from A holds 3 values*}
+
+test char-7.4 {a garbled group fails} -body {
+    small garbled.lib
+} -returnCodes error -match glob -result {*expected*}
+
+test char-7.5 {a truncated file fails} -body {
+    small truncated.lib
+} -returnCodes error -match glob -result {*expected*}
+
+test char-7.6 {a missing file fails} -body {
+    small none.lib
+} -returnCodes error -match glob -result {*no such file}
+
+test char-7.7 {a cell that the library lacks fails} -body {
+    liberty::cell_named [small] nokit_inv
+} -returnCodes error -match glob -result {*has no cell nokit_inv}
+
+# VERILOG
+proc model {cell {file small.lib}} {
+    char::verilog_text [char::describe $cell] [liberty::cell_named [small $file] $cell] test
+}
+
+test char-8.1 {specify gives the rise then the fall at the point} -body {
+    regexp -inline -line {^\s*\(A => Y\).*$} [model INV_X1]
+} -result {{    (A => Y) = (0.200, 0.100);}}
+
+test char-8.2 {a when becomes the path's condition} -body {
+    regexp -inline -line {^\s*if .*$} [model BUF_X2]
+} -result {{    if (~A & A) (A => Y) = (4.000, 8.000);}}
+
+test char-8.3 {an arc without cell_fall fails} -body {
+    model INV_X1 no_fall.lib
+} -returnCodes error -match glob -result {*has no cell_fall}
+
+test char-8.4 {a cell missing from the Liberty fails} -body {
+    char::verilog_main [list -lib [file join $cases small.lib] -out $scratch TIEHI]
+} -returnCodes error -match glob -result {*has no cell TIEHI}
+
+# Each committed delay is the typical table's entry at the kit point,
+# output rise first.
+test char-8.5 {the committed models hold the typical tables at the point} -body {
+    set library [liberty::read [file join $root lib stageslice_typ_1p20V_25C.lib]]
+    set problems {}
+    set count 0
+    foreach path [lsort [glob -directory [file join $root verilog] *.v]] {
+        set name [file rootname [file tail $path]]
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach {- related output rise fall} [regexp -all -inline -line \
+                {^\s*\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);} $text] {
+            incr count
+            foreach timing [dict get [liberty::cell_named $library $name] pins $output timings] {
+                if {[dict get $timing related_pin] ne $related} continue
+                foreach table {cell_rise cell_fall} printed [list $rise $fall] {
+                    set wanted [format %.3f [liberty::entry [dict get $timing tables $table] 0.0966 0.0234]]
+                    if {$printed ne $wanted} {
+                        lappend problems "$name $related $table $printed $wanted"
+                    }
+                }
+            }
+        }
+    }
+    list $count $problems
+} -result {2 {}}
+
+removeDirectory char_scratch
+cleanupTests
