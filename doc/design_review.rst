@@ -63,8 +63,9 @@ First review
      - high
      - ``alter`` loops without ``reset``, a small index for macros, arcs
        measured together, and a measured budget.
-     - Measured for the template cells in this step (the flow notes). The
-       macro part is not yet run.
+     - The characteriser loops with ``alter`` and never ``reset``, and
+       its two corners of the template cells took 44.8 s on two cores (the
+       flow notes). The macro part is not yet run.
    * - R7
      - The skew margin compared a 25 ps gate delay with a 200 ps evaluation
        spread that the staggered operands cause by themselves.

@@ -1,31 +1,41 @@
 Build and CI times
 ==================
 
-CI runs ``.ci/run`` in a fresh clone, which calls ``make check``: the layouts
-and extracted netlists, the tcltest suite, then ``signoff run``. Liberty and
-Verilog are not built yet, because the characteriser is not finished, so
-their steps are missing from the table.
+CI runs ``.ci/run`` in a fresh clone, which calls ``make check``: the
+layouts and extracted netlists, the characterisation of both corners with
+the Liberty files and Verilog models, the tcltest suite, then
+``signoff run``.
+
+The step times below were taken on 2026-12-22 in a fresh clone of main at
+commit b5444dc, one make target after the other from an
+empty ``build/``, on all eight cores of this machine and restricted to two
+(``taskset -c 0,1``, where ``make check`` then runs ``make -j2``).
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - 8 cores
-     - 2 cores (``taskset -c 0,1``)
-     - run
-   * - layouts and extraction, eight cells (``make all``)
-     - 2.1 s
-     - not timed alone
-     - ``make -j8 all`` after ``rm -rf build``
+     - 2 cores
+   * - layouts and extraction (``make layout extract``)
+     - 1.9 s
+     - 3.9 s
+   * - characterisation, two corners, Liberty and Verilog
+       (``make lib verilog``)
+     - 24.7 s
+     - 44.8 s
+   * - tcltest suite (``tclsh tests/all.tcl``)
+     - 4.5 s
+     - 4.8 s
    * - ``signoff run signoff/stageslice.toml``
-     - 7.6 s
-     - not timed alone
-     - a whole run on the built tree
-   * - whole CI (``bash .ci/run``)
+     - 9.8 s
+     - 24.5 s
+   * - whole CI (``bash .ci/run``, empty HOME, ``CI=true``)
      - not timed
-     - 21.0 s
-     - fresh clone of main, empty HOME, ``CI=true``
+     - 82.4 s
 
-The 2-core run ended with 17 tests passed, 0 failed, and ``SIGNOFF OPEN``.
-The characterisation of two corners, the routed block and the macros are
-still to be timed, and they are the bulk of the 60-minute budget.
+The whole CI run on two cores ended with 65 tests passed, 0 failed, and
+``SIGNOFF OPEN``. The characterisation is bound by its longest jobs, the
+two arcs of INV_X1 and BUF_X2 at the slow corner, so more cores help it
+less than the job count suggests. The routed block and the macros are still
+to be timed, and they are the bulk of the 60-minute budget.

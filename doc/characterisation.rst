@@ -1,0 +1,160 @@
+Characterisation
+================
+
+Our Liberty files come from our own characteriser in ``char/``, a set of Tcl
+scripts that run ngspice on the netlist that ``signoff extract`` writes for
+each cell (``build/extracted/CELL.spice``) with the kit's models. We use the
+kit's Liberty conventions, so that our tables and the kit's can be compared
+point for point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - corners
+     - ``typ_1p20V_25C`` (mos_tt, 1.20 V, 25 C) and ``slow_1p08V_125C``
+       (mos_ss, 1.08 V, 125 C)
+   * - input slew index
+     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns
+   * - load index
+     - 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF
+   * - delay
+     - 50 % of the input to 50 % of the output
+   * - slew
+     - 20 % to 80 % of the swing
+   * - input edge
+     - a straight ramp whose 20 to 80 % time is the index slew
+   * - units
+     - ns, pF, pJ, pW
+
+Runs
+----
+
+Every arc is one ngspice process with one thread (``set num_threads=1`` in
+the deck), in its own folder ``build/char/CORNER/CELL/ARC``. The deck loads
+the models once and loops over the 49 grid points with ``alter`` on the load
+capacitor and on the input source, never ``reset``, which would reload the
+deck. Leakage is a second job of each cell (``build/char/CORNER/CELL/leakage``).
+Make runs the jobs in parallel, so ``make -j`` shares the cores among them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``char/library.tcl``
+     - corners, grid, thresholds, cell descriptions and their checks
+   * - ``char/cells.tcl``
+     - one description for each cell: ports, function, arcs, Verilog body
+   * - ``char/char.tcl``
+     - the arc and leakage runs, ``tclsh char/char.tcl -corner C -cell X -arc A``
+   * - ``char/merge.tcl``
+     - the Liberty writer, area from the built LEF
+   * - ``char/liberty.tcl``
+     - a Liberty reader, used by the Verilog writer
+   * - ``char/verilog.tcl``
+     - the Verilog models, specify delays from the typical Liberty
+   * - ``char/jobs.tcl``
+     - the list of jobs, for make
+
+Figures
+-------
+
+- Each arc is run in every side state in which its output follows the
+  related pin. The listed states are checked against the cell's function,
+  so a state that is missing or does not switch the output fails the
+  description. At each grid point the table takes the delay of the slowest
+  state and the slew of that same state.
+- Pin capacitance is the charge that the input source delivers during its
+  edge, over the swing, with the static input current taken off. The pin's
+  figure is the mean over every point and state, and its range the least
+  and greatest.
+- Leakage is a DC operating point in every input state. The power counts
+  every source, because an input held high feeds the gate leakage of the
+  devices that it drives. The cell's figure is the mean of the states.
+- Energy is the supply charge times VDD over the run, less the static
+  current before and after the input edge, and less C VDD^2 of the load on
+  a rising output.
+
+A run fails when ngspice fails, when a measure fails or prints anything but
+a number, when a point is missing, or when the output does not start within
+10 % of its rail or end within 2 % of the other one. The window after the
+ramp is 3 ns plus 40 ns for each pF of load.
+
+Verilog models
+--------------
+
+``char/verilog.tcl`` reads the typical Liberty and writes
+``build/verilog/CELL.v``. Each specify path takes ``cell_rise`` and
+``cell_fall`` of its arc at an input slew of 0.0966 ns and a load of
+0.0234 pF, the kit grid point at which the datasheets set our cells beside
+the kit's. An arc with a ``when`` becomes a conditional path.
+
+Results
+-------
+
+Figures at 0.0966 ns and 0.0234 pF, read from the Liberty files that
+``make check`` built on 2026-12-22 at commit 176855b and that are committed
+in ``lib/``, in ps, fF and pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - rise
+     - fall
+     - rise slew
+     - fall slew
+     - input cap
+     - leakage
+   * - INV_X1
+     - typ
+     - 137.7
+     - 123.4
+     - 132.1
+     - 102.6
+     - 2.38
+     - 42.9
+   * - INV_X1
+     - slow
+     - 194.1
+     - 178.9
+     - 204.7
+     - 171.3
+     - 2.29
+     - 222.4
+   * - BUF_X2
+     - typ
+     - 126.0
+     - 125.7
+     - 71.9
+     - 58.4
+     - 2.58
+     - 126.9
+   * - BUF_X2
+     - slow
+     - 179.1
+     - 180.6
+     - 111.5
+     - 96.1
+     - 2.50
+     - 654.0
+
+TIEHI and TIELO leak 11.3 and 14.0 pW at typ, and 3.8 and 2.7 pW at slow,
+where the gate tunnelling that dominates them falls with the supply. TAP and
+the fills have no device and show no leakage.
+
+Checks
+------
+
+``signoff`` simulates our tables again (delay and slew at one grid point and
+at sharp bends, pin capacitance, leakage states and energy) and compares the
+Liberty and Verilog functions with the transistors, so we do not test those
+figures ourselves. ``tests/char.test`` covers what it does not: the grid
+limits, the settling and window limits of a point, the hand figures of one
+point, the choice of the slowest side state in both orders, missing and
+garbled ngspice output, missing and incomplete results, the Liberty reader
+on garbled and truncated files, and that each committed specify delay is
+the typical table's entry at the point above, rise first.
