@@ -8,14 +8,7 @@ namespace eval char {
 
 # NGSPICE
 proc char::models {corner} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    if {![file readable $path]} {
-        fail "cannot read the device models $path"
-    }
+    set path [kit_file libs.tech ngspice models cornerMOSlv.lib]
     return ".lib \"$path\" [dict get [corner $corner] section]"
 }
 
@@ -45,14 +38,7 @@ proc char::header {description corner netlist} {
 
 proc char::ngspice {folder deck} {
     global env
-    variable root
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $init]} {
-        fail "cannot read $init"
-    }
+    set init [kit_file libs.tech ngspice .spiceinit]
     if {[auto_execok ngspice] eq {}} {
         fail "ngspice is not on PATH"
     }
@@ -381,20 +367,11 @@ proc char::main {arguments} {
     variable root
     variable slews
     variable loads
-    set options [dict create -slews $slews -loads $loads -netlist {} -folder {}]
-    if {[llength $arguments] % 2} {
-        fail "usage: tclsh char/char.tcl -corner CORNER -cell CELL -arc ARC \[-slews LIST -loads LIST -netlist FILE -folder DIR\]"
-    }
-    foreach {key value} $arguments {
-        if {$key ni {-corner -cell -arc -slews -loads -netlist -folder}} {
-            fail "unknown option $key"
-        }
-        dict set options $key $value
-    }
-    foreach key {-corner -cell -arc} {
-        if {![dict exists $options $key]} {
-            fail "$key is missing"
-        }
+    set usage "usage: tclsh char/char.tcl -corner CORNER -cell CELL -arc ARC \[-slews LIST -loads LIST -netlist FILE -folder DIR\]"
+    lassign [options $arguments [dict create -slews $slews -loads $loads -netlist {} -folder {}] \
+        {-corner -cell -arc -slews -loads -netlist -folder} {-corner -cell -arc} $usage] options rest
+    if {[llength $rest]} {
+        fail "unexpected words: $rest; $usage"
     }
     set cell [dict get $options -cell]
     set corner [dict get $options -corner]

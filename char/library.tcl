@@ -23,6 +23,38 @@ proc char::fail {message} {
     return -code error -errorcode {CHAR FAIL} "char: $message"
 }
 
+# A file of the kit under PDK_ROOT
+proc char::kit_file {args} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 {*}$args]
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    return $path
+}
+
+# Leading -key value pairs of a command line; returns the options and the
+# words after them
+proc char::options {arguments defaults allowed required usage} {
+    set options $defaults
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments key value]
+        if {$key ni $allowed || $value eq {}} {
+            fail "unknown option or missing value at $key; $usage"
+        }
+        dict set options $key $value
+    }
+    foreach key $required {
+        if {![dict exists $options $key]} {
+            fail "$key is missing; $usage"
+        }
+    }
+    list $options $arguments
+}
+
 proc char::corner {name} {
     variable corners
     if {![dict exists $corners $name]} {

@@ -16,10 +16,6 @@ proc char::numbers {values} {
     join [lmap value $values {number $value}] {, }
 }
 
-proc char::when_text {state} {
-    join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] &
-}
-
 # LIBERTY TEXT
 proc char::table_text {indent kind template slews loads values} {
     if {[llength $values] != [llength $slews] * [llength $loads]} {
@@ -119,7 +115,7 @@ proc char::cell_text {description area results leakage} {
     }
     if {[llength [dict get $description inputs]]} {
         foreach state [dict get $leakage states] power [dict get $leakage leakage] {
-            append text "    leakage_power () \{\n      value : [number $power];\n      when : \"[when_text $state]\";\n    \}\n"
+            append text "    leakage_power () \{\n      value : [number $power];\n      when : \"[state_text $state]\";\n    \}\n"
         }
     }
 
@@ -221,21 +217,9 @@ proc char::merge {corner cells lef_pattern char_root} {
 proc char::merge_main {arguments} {
     variable root
     set usage "usage: tclsh char/merge.tcl -corner CORNER \[-lef PATTERN -char DIR -out FILE -name LIBRARY\] CELL ..."
-    set options [dict create -lef [file join $root build lef "{cell}.lef"] \
+    set defaults [dict create -lef [file join $root build lef "{cell}.lef"] \
         -char [file join $root build char] -out {} -name {}]
-    set given {}
-    while {[string match -* [lindex $arguments 0]]} {
-        set arguments [lassign $arguments key value]
-        if {$key ni {-corner -lef -char -out -name} || $value eq {}} {
-            fail "unknown option or missing value at $key; $usage"
-        }
-        dict set options $key $value
-        lappend given $key $value
-    }
-    if {![dict exists $options -corner]} {
-        fail "-corner is missing; $usage"
-    }
-    set cells $arguments
+    lassign [options $arguments $defaults {-corner -lef -char -out -name} -corner $usage] options cells
     if {![llength $cells]} {
         fail "no cell is named; $usage"
     }
@@ -249,9 +233,8 @@ proc char::merge_main {arguments} {
     if {$out eq {}} {
         set out [file join $root build lib $name.lib]
     }
-    set command [join [list tclsh char/merge.tcl {*}$given {*}$cells]]
     set body [merge $corner $cells [dict get $options -lef] [dict get $options -char]]
-    write_file $out "[header_text $name $corner $command]$body\}\n"
+    write_file $out "[header_text $name $corner "tclsh char/merge.tcl [join $arguments]"]$body\}\n"
     return $out
 }
 

@@ -77,24 +77,12 @@ proc char::verilog_text {description cell command} {
 # MAIN
 proc char::verilog_main {arguments} {
     set usage "usage: tclsh char/verilog.tcl -lib LIBERTY -out FOLDER CELL ..."
-    set options [dict create]
-    while {[string match -* [lindex $arguments 0]]} {
-        set arguments [lassign $arguments key value]
-        if {$key ni {-lib -out} || $value eq {}} {
-            fail "unknown option or missing value at $key; $usage"
-        }
-        dict set options $key $value
-    }
-    foreach key {-lib -out} {
-        if {![dict exists $options $key]} {
-            fail "$key is missing; $usage"
-        }
-    }
-    if {![llength $arguments]} {
+    lassign [options $arguments {} {-lib -out} {-lib -out} $usage] options cells
+    if {![llength $cells]} {
         fail "no cell is named; $usage"
     }
     set library [liberty::read [dict get $options -lib]]
-    foreach name $arguments {
+    foreach name $cells {
         set description [describe $name]
         set cell [liberty::cell_named $library $name]
         set command "tclsh char/verilog.tcl from [file tail [dict get $options -lib]]"
