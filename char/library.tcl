@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech pin_access.tcl]
 
 namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -359,21 +360,11 @@ proc char::jobs {cell} {
 
 # AREA FROM LEF
 proc char::lef_area {path cell} {
-    set text [read_file $path]
-    set macro [string first "MACRO $cell\n" $text]
-    if {$macro < 0} {
+    set macros [pin_access::read_lef $path]
+    if {![dict exists $macros $cell]} {
         fail "$path has no MACRO $cell"
     }
-    set end [string first "END $cell" $text $macro]
-    if {$end < 0} {
-        fail "$path ends inside MACRO $cell"
-    }
-    set body [string range $text $macro $end]
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
-        || ![string is double -strict $width] || ![string is double -strict $height]} {
-        fail "$path gives MACRO $cell no readable SIZE"
-    }
-    format %.6g [expr {$width * $height}]
+    format %.6g [expr {[dict get $macros $cell width] * [dict get $macros $cell height]}]
 }
 
 # RESULTS

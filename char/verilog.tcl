@@ -82,10 +82,10 @@ proc char::verilog_main {arguments} {
         fail "no cell is named; $usage"
     }
     set library [liberty::read [dict get $options -lib]]
+    set command "tclsh char/verilog.tcl from [file tail [dict get $options -lib]]"
     foreach name $cells {
         set description [describe $name]
         set cell [liberty::cell_named $library $name]
-        set command "tclsh char/verilog.tcl from [file tail [dict get $options -lib]]"
         write_file [file join [dict get $options -out] $name.v] [verilog_text $description $cell $command]
     }
 }

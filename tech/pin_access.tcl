@@ -2,8 +2,8 @@ source [file join [file dirname [info script]] template.tcl]
 
 namespace eval pin_access {}
 
-# Every macro of a LEF file as a dict: width, and pins (pin -> Metal1
-# rects) for the signal pins
+# Every macro of a LEF file as a dict: width, height, and pins (pin ->
+# Metal1 rects) for the signal pins
 proc pin_access::read_lef {path} {
     set handle [open $path]
     set lines [split [read $handle] \n]
@@ -25,10 +25,13 @@ proc pin_access::read_lef {path} {
                 dict set macros $macro pins {}
             }
             SIZE {
-                if {![string is double -strict [lindex $words 1]]} {
+                lassign $words - width by height
+                if {![string is double -strict $width] || $by ne "BY"
+                        || ![string is double -strict $height]} {
                     error "$path:$number: unparsed SIZE line"
                 }
-                dict set macros $macro width [lindex $words 1]
+                dict set macros $macro width $width
+                dict set macros $macro height $height
             }
             PIN   { set pin [lindex $words 1]; set use SIGNAL; set rects {} }
             OBS   { set obs 1 }
