@@ -7,7 +7,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG  := signoff/stageslice.toml
 
-CELLS   := INV_X1 BUF_X2 TIEHI TIELO TAP FILL1 FILL2 FILL4
+CELLS   := INV_X1 BUF_X2 TIEHI TIELO TAP FILL1 FILL2 FILL4 \
+           AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 

@@ -1,5 +1,5 @@
 .SUBCKT INV_X1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MN0 Y A VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
 .ENDS

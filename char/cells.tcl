@@ -66,3 +66,110 @@ char::cell FILL4 {
     kind fill
     footprint fill
 }
+
+char::cell AOI21_X1 {
+    ports {A1 A2 B Y VDD VSS}
+    kind logic
+    inputs {A1 A2 B}
+    outputs Y
+    function {Y {!((A1&A2)|B)}}
+    footprint aoi21
+    arcs {
+        {related A1 output Y sense negative_unate states {{A2 1 B 0}}}
+        {related A2 output Y sense negative_unate states {{A1 1 B 0}}}
+        {related B output Y sense negative_unate states {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}}
+    }
+    verilog {assign Y = ~((A1 & A2) | B);}
+}
+
+char::cell OAI21_X1 {
+    ports {A1 A2 B Y VDD VSS}
+    kind logic
+    inputs {A1 A2 B}
+    outputs Y
+    function {Y {!((A1|A2)&B)}}
+    footprint oai21
+    arcs {
+        {related A1 output Y sense negative_unate states {{A2 0 B 1}}}
+        {related A2 output Y sense negative_unate states {{A1 0 B 1}}}
+        {related B output Y sense negative_unate states {{A1 0 A2 1} {A1 1 A2 0} {A1 1 A2 1}}}
+    }
+    verilog {assign Y = ~((A1 | A2) & B);}
+}
+
+char::cell AOI22_X1 {
+    ports {A1 A2 B1 B2 Y VDD VSS}
+    kind logic
+    inputs {A1 A2 B1 B2}
+    outputs Y
+    function {Y {!((A1&A2)|(B1&B2))}}
+    footprint aoi22
+    arcs {
+        {related A1 output Y sense negative_unate states {{A2 1 B1 0 B2 0} {A2 1 B1 0 B2 1} {A2 1 B1 1 B2 0}}}
+        {related A2 output Y sense negative_unate states {{A1 1 B1 0 B2 0} {A1 1 B1 0 B2 1} {A1 1 B1 1 B2 0}}}
+        {related B1 output Y sense negative_unate states {{A1 0 A2 0 B2 1} {A1 0 A2 1 B2 1} {A1 1 A2 0 B2 1}}}
+        {related B2 output Y sense negative_unate states {{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 1} {A1 1 A2 0 B1 1}}}
+    }
+    verilog {assign Y = ~((A1 & A2) | (B1 & B2));}
+}
+
+char::cell NAND4_X1 {
+    ports {A B C D Y VDD VSS}
+    kind logic
+    inputs {A B C D}
+    outputs Y
+    function {Y {!(A&B&C&D)}}
+    footprint nand4
+    arcs {
+        {related A output Y sense negative_unate states {{B 1 C 1 D 1}}}
+        {related B output Y sense negative_unate states {{A 1 C 1 D 1}}}
+        {related C output Y sense negative_unate states {{A 1 B 1 D 1}}}
+        {related D output Y sense negative_unate states {{A 1 B 1 C 1}}}
+    }
+    verilog {assign Y = ~(A & B & C & D);}
+}
+
+# Four PMOS in series pass 98 % of the rise at 0.18 pF only after 10 ns at
+# the slow corner, so the window grows by 80 ns a pF.
+char::cell NOR4_X1 {
+    ports {A B C D Y VDD VSS}
+    kind logic
+    inputs {A B C D}
+    outputs Y
+    function {Y {!(A|B|C|D)}}
+    footprint nor4
+    window {3 80}
+    arcs {
+        {related A output Y sense negative_unate states {{B 0 C 0 D 0}}}
+        {related B output Y sense negative_unate states {{A 0 C 0 D 0}}}
+        {related C output Y sense negative_unate states {{A 0 B 0 D 0}}}
+        {related D output Y sense negative_unate states {{A 0 B 0 C 0}}}
+    }
+    verilog {assign Y = ~(A | B | C | D);}
+}
+
+# The output follows the inputs when they agree and holds otherwise. Each
+# arc starts from the state that makes it switch: A rising with B high and
+# Y low, A falling with B low and Y high.
+char::cell C2_X1 {
+    ports {A B Y VDD VSS}
+    kind state
+    inputs {A B}
+    outputs Y
+    function {Y IQ}
+    next {IQ {(A&B)|((A|B)&IQ)}}
+    footprint c2
+    arcs {
+        {related A output Y sense positive_unate states {{B 0 IQ 1} {B 1 IQ 0}}}
+        {related B output Y sense positive_unate states {{A 0 IQ 1} {A 1 IQ 0}}}
+    }
+    verilog {
+  reg state;
+
+  always @(A or B)
+    if (A == B)
+      state = A;
+
+  assign Y = state;
+    }
+}

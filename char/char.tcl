@@ -3,6 +3,8 @@ source [file join [file dirname [file normalize [info script]]] library.tcl]
 namespace eval char {
     variable start_ns 0.05   ;# input edge begins here, after the operating point
     variable settled 0.02    ;# share of the swing an output may still lack at the window's end
+    variable preset_ns 1.0   ;# side pins of a state-holding cell settle before the edge
+    variable hold_step_ns 5  ;# each step of the hold run
     variable fields {tin tout tearly tlate qin qvdd iin0 iin1 ivdd0 ivdd1 ystart yend}
 }
 
@@ -108,27 +110,53 @@ proc char::inside {what time stop} {
 
 # ARC RUN
 # A straight ramp whose 20 to 80 % time is the index slew; it is centred on
-# the input threshold, and the window after it grows with the load.
+# the input threshold, and the window after it grows with the load. A
+# state-holding cell first gets its side pins set, which moves them from
+# levels that force the internal node to the side state.
 proc char::schedule {description arc corner slews loads} {
     variable thresholds
     variable start_ns
+    variable preset_ns
     foreach slew $slews { foreach load $loads { check_point $slew $load } }
     lassign [dict get $description window] base per_pf
     set share [expr {([dict get $thresholds upper] - [dict get $thresholds lower]) / 100.0}]
+    set preset [expr {[dict get $description kind] eq "state" ? $preset_ns : 0}]
+    set begin [expr {$start_ns + $preset}]
     set points {}
     foreach state [dict get $arc states] {
         foreach edge {rise fall} {
+            if {$state ni [dict get $arc cases $edge]} continue
+            set levels [preset_levels $description $arc $state $edge]
             foreach slew $slews {
                 foreach load $loads {
                     set ramp [expr {$slew / $share}]
                     lappend points [dict create state $state edge $edge slew $slew load $load ramp $ramp \
-                        middle [expr {$start_ns + $ramp * [dict get $thresholds input] / 100.0}] \
-                        stop [expr {$start_ns + $ramp + $base + $per_pf * $load}]]
+                        preset $preset levels $levels begin $begin \
+                        middle [expr {$begin + $ramp * [dict get $thresholds input] / 100.0}] \
+                        stop [expr {$begin + $ramp + $base + $per_pf * $load}]]
                 }
             }
         }
     }
     return $points
+}
+
+# Each side pin's level during the preset and during the edge
+proc char::preset_levels {description arc state edge} {
+    set related [dict get $arc related]
+    set from [expr {$edge eq "rise" ? 0 : 1}]
+    set sides [lsearch -all -inline -exact -not [dict get $description inputs] $related]
+    set forced [dict create]
+    dict for {node -} [dict get $description next] {
+        set forced [forcing $description $node [dict get $state $node] $related $from]
+    }
+    set levels [dict create]
+    foreach pin $sides {
+        set after [dict get $state $pin]
+        set before [expr {[dict exists $forced $pin] ? [dict get $forced $pin] : $after}]
+        dict set levels $pin [list $before $after]
+    }
+    return $levels
 }
 
 proc char::arc_deck {description arc corner netlist points} {
@@ -144,12 +172,13 @@ proc char::arc_deck {description arc corner netlist points} {
     set level(lower) [expr {$vdd * [dict get $thresholds lower] / 100.0}]
     set level(upper) [expr {$vdd * [dict get $thresholds upper] / 100.0}]
     set power [lindex [dict get $description supplies] 0]
+    set held [expr {[dict get $description kind] eq "state"}]
 
     set lines [list [header $description $corner $netlist]]
     lappend lines "v$related $related 0 pwl(0 0 1n $vdd)"
     foreach pin [dict get $description inputs] {
         if {$pin ne $related} {
-            lappend lines "v$pin $pin 0 0"
+            lappend lines [expr {$held ? "v$pin $pin 0 pwl(0 0 1n 0)" : "v$pin $pin 0 0"}]
         }
     }
     foreach pin [dict get $description outputs] {
@@ -166,41 +195,64 @@ proc char::arc_deck {description arc corner netlist points} {
     dict for {key numbers} $groups {
         lassign $key state edge
         set first [lindex $numbers 0]
+        set head [lindex $points [expr {$first - 1}]]
+        set preset [dict get $head preset]
+        set begin [dict get $head begin]
         set out [expr {($edge eq "rise") != $negative ? "rise" : "fall"}]
         lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
         lassign [expr {$out eq "rise" ? [list lower upper] : [list upper lower]}] early late
-        dict for {pin value} $state {
-            lappend lines "alter v$pin = [expr {$value ? $vdd : 0}]"
+        dict for {pin levels} [dict get $head levels] {
+            lassign [lmap value $levels {expr {$value ? $vdd : 0}}] before after
+            if {$held} {
+                lappend lines "alter @v$pin\[pwl\] = \[ 0 $before [expr {$preset / 10}]n $before [expr {$preset / 5}]n $after \]"
+            } else {
+                lappend lines "alter v$pin = $after"
+            }
         }
         set names {loads ends stops steps}
         foreach name $names { set list($name) {} }
         foreach number $numbers {
             set point [lindex $points [expr {$number - 1}]]
             lappend list(loads) [dict get $point load]p
-            lappend list(ends) [format %.6gn [expr {$start_ns + [dict get $point ramp]}]]
+            lappend list(ends) [format %.6gn [expr {$begin + [dict get $point ramp]}]]
             lappend list(stops) [format %.6gn [dict get $point stop]]
             lappend list(steps) [format %.4gp [step [dict get $point ramp] [dict get $point load]]]
         }
         foreach name $names {
             lappend lines "set $name = ( $list($name) )"
         }
+
+        # A held cell is measured from the end of its preset
+        if {$preset > 0} {
+            set after "td=${preset}n "
+            set since "from=${preset}n"
+            set starting [list \
+                "  meas tran iin0 find i(v$related) at=${preset}n" \
+                "  meas tran ivdd0 find i(v$power) at=${preset}n" \
+                "  meas tran ystart find v($output) at=${preset}n"]
+        } else {
+            set after {}
+            set since from=0
+            set starting [list \
+                "  let iin0 = i(v$related)\[0\]" \
+                "  let ivdd0 = i(v$power)\[0\]" \
+                "  let ystart = v($output)\[0\]"]
+        }
         lappend lines "foreach k [lmap number $numbers {expr {$number - $first + 1}}]" \
             "  alter c$output = \$loads\[\$k\]" \
-            "  alter @v$related\[pwl\] = \[ 0 $from ${start_ns}n $from \$ends\[\$k\] $to \]" \
+            "  alter @v$related\[pwl\] = \[ 0 $from ${begin}n $from \$ends\[\$k\] $to \]" \
             "  tran \$steps\[\$k\] \$stops\[\$k\]" \
-            "  meas tran tin when v($related)=$level(input) $edge=1" \
-            "  meas tran tout when v($output)=$level(output) $out=1" \
-            "  meas tran tearly when v($output)=$level($early) $out=1" \
-            "  meas tran tlate when v($output)=$level($late) $out=1" \
+            "  meas tran tin when v($related)=$level(input) ${after}$edge=1" \
+            "  meas tran tout when v($output)=$level(output) ${after}$out=1" \
+            "  meas tran tearly when v($output)=$level($early) ${after}$out=1" \
+            "  meas tran tlate when v($output)=$level($late) ${after}$out=1" \
             "  let last = length(time) - 1" \
             "  let tend = time\[last\]" \
-            "  meas tran qin integ i(v$related) from=0 to=\$&tend" \
-            "  meas tran qvdd integ i(v$power) from=0 to=\$&tend" \
-            "  let iin0 = i(v$related)\[0\]" \
+            "  meas tran qin integ i(v$related) $since to=\$&tend" \
+            "  meas tran qvdd integ i(v$power) $since to=\$&tend" \
+            {*}$starting \
             "  let iin1 = i(v$related)\[last\]" \
-            "  let ivdd0 = i(v$power)\[0\]" \
             "  let ivdd1 = i(v$power)\[last\]" \
-            "  let ystart = v($output)\[0\]" \
             "  let yend = v($output)\[last\]" \
             "  let number = \$k + [expr {$first - 1}]" \
             "  echo \"CHAR p\$&number tin=\$&tin tout=\$&tout tearly=\$&tearly tlate=\$&tlate qin=\$&qin qvdd=\$&qvdd iin0=\$&iin0 iin1=\$&iin1 ivdd0=\$&ivdd0 ivdd1=\$&ivdd1 ystart=\$&ystart yend=\$&yend\"" \
@@ -240,14 +292,15 @@ proc char::point_figures {point values vdd negative} {
     if {$slew <= 0} {
         fail "the output makes a slew of $slew ns ($where)"
     }
+    set origin [expr {[dict get $point preset] * 1e-9}]
     set window [expr {$stop * 1e-9}]
     set split [expr {$middle * 1e-9}]
-    set charge [expr {-($qin - $iin0 * $split - $iin1 * ($window - $split))}]
+    set charge [expr {-($qin - $iin0 * ($split - $origin) - $iin1 * ($window - $split))}]
     set capacitance [expr {abs($charge) / $vdd * 1e12}]
     if {$charge * ([dict get $point edge] eq "rise" ? 1 : -1) <= 0} {
         fail "the input source gives a charge of $charge C on its [dict get $point edge] ($where)"
     }
-    set supplied [expr {-$vdd * ($qvdd - $ivdd0 * $split - $ivdd1 * ($window - $split))}]
+    set supplied [expr {-$vdd * ($qvdd - $ivdd0 * ($split - $origin) - $ivdd1 * ($window - $split))}]
     if {$out eq "rise"} {
         set supplied [expr {$supplied - [dict get $point load] * 1e-12 * $vdd * $vdd}]
     }
@@ -279,7 +332,7 @@ proc char::characterise_arc {description arcname corner netlist folder slews loa
     set figures [dict create]
     foreach point $points label $labels {
         set figure [point_figures $point [dict get $found $label] $vdd $negative]
-        dict lappend figures [list [dict get $point edge] [lsearch -exact $states [dict get $point state]]] $figure
+        dict lappend figures [list [dict get $point edge] [dict get $point state]] $figure
     }
 
     set result [dict create cell [dict get $description name] corner $corner arc $arcname \
@@ -291,8 +344,9 @@ proc char::characterise_arc {description arcname corner netlist folder slews loa
         set energies {}
         set capacitances {}
         set capacitances_by_state {}
-        for {set s 0} {$s < [llength $states]} {incr s} {
-            set rows [dict get $figures [list $edge $s]]
+        set cases [dict get $arc cases $edge]
+        foreach state $cases {
+            set rows [dict get $figures [list $edge $state]]
             lappend delays [lmap row $rows {dict get $row delay}]
             lappend transitions [lmap row $rows {dict get $row slew}]
             lappend energies [lmap row $rows {dict get $row energy}]
@@ -306,7 +360,7 @@ proc char::characterise_arc {description arcname corner netlist folder slews loa
         set at -1
         dict set result ${out}_transition [lmap pick $picks {lindex $transitions $pick [incr at]}]
         dict set result ${out}_power [lmap column [transpose $energies] {mean $column}]
-        dict set result slowest_state_$out [lmap pick $picks {state_text [lindex $states $pick]}]
+        dict set result slowest_state_$out [lmap pick $picks {state_text [lindex $cases $pick]}]
         dict set result ${edge}_capacitance [list [mean $capacitances] \
             [tcl::mathfunc::min {*}$capacitances] [tcl::mathfunc::max {*}$capacitances]]
         dict set result ${edge}_capacitance_points [lmap column [transpose $capacitances_by_state] {mean $column}]
@@ -342,14 +396,75 @@ proc char::leakage_deck {description corner netlist} {
     join $lines \n
 }
 
+# A state-holding cell has two operating points where its inputs leave the
+# node to itself, so each state is a deck of its own whose nodeset on the
+# output picks the state. The output level is read back and judged.
+proc char::held_leakage_deck {description corner netlist entry} {
+    set vdd [dict get [corner $corner] vdd]
+    set power [lindex [dict get $description supplies] 0]
+    set output [lindex [dict get $description outputs] 0]
+    set lines [list [header $description $corner $netlist]]
+    set terms [list "$vdd * i(v$power)"]
+    dict for {pin value} [dict get $entry inputs] {
+        lappend lines "v$pin $pin 0 [expr {$value ? $vdd : 0}]"
+        if {$value} {
+            lappend terms "$vdd * i(v$pin)"
+        }
+    }
+    lappend lines ".nodeset v($output)=[expr {[dict get $entry when $output] ? $vdd : 0}]" \
+        ".option gmin=1e-15" .control "set num_threads=1" op \
+        "let power = -([join $terms { + }])" "let level = v($output)" \
+        "echo \"CHAR s power=\$&power level=\$&level\"" quit .endc .end
+    join $lines \n
+}
+
+# Input levels of each leakage state; a state-holding cell adds its output
+# level, which tells its held states apart in Liberty's when
+proc char::leakage_states {description} {
+    if {[dict get $description kind] ne "state"} {
+        return [lmap state [side_states [dict get $description inputs]] {
+            dict create inputs $state when $state
+        }]
+    }
+    set entries {}
+    foreach held [held_states $description] {
+        set state [dict get $held state]
+        set inputs [dict filter $state key {*}[dict get $description inputs]]
+        set when $inputs
+        foreach output [dict get $description outputs] {
+            dict set when $output [evaluate [dict get $description function $output] $state]
+        }
+        lappend entries [dict create inputs $inputs when $when]
+    }
+    return $entries
+}
+
 proc char::characterise_leakage {description corner netlist folder} {
-    set log [ngspice $folder [leakage_deck $description $corner $netlist]]
-    set states [side_states [dict get $description inputs]]
+    variable settled
+    set entries [leakage_states $description]
+    set states [lmap entry $entries {dict get $entry when}]
     set labels {}
     for {set k 1} {$k <= [llength $states]} {incr k} {
         lappend labels s$k
     }
-    set found [measurements $log $labels power]
+    if {[dict get $description kind] eq "state"} {
+        set vdd [dict get [corner $corner] vdd]
+        set output [lindex [dict get $description outputs] 0]
+        set found [dict create]
+        foreach entry $entries label $labels {
+            set log [ngspice [file join $folder $label] [held_leakage_deck $description $corner $netlist $entry]]
+            set values [dict get [measurements $log s {power level}] s]
+            set rail [expr {[dict get $entry when $output] ? $vdd : 0}]
+            if {abs([dict get $values level] - $rail) > $settled * $vdd} {
+                fail "$log: the operating point puts $output at [dict get $values level] V, not in the state [state_text [dict get $entry when]]"
+            }
+            dict set found $label $values
+        }
+        set log $folder
+    } else {
+        set log [ngspice $folder [leakage_deck $description $corner $netlist]]
+        set found [measurements $log $labels power]
+    }
     set powers {}
     foreach label $labels state $states {
         set watts [dict get $found $label power]
@@ -360,6 +475,97 @@ proc char::characterise_leakage {description corner netlist folder} {
     }
     dict create cell [dict get $description name] corner $corner arc leakage \
         states $states leakage $powers mean [format %.6g [mean $powers]]
+}
+
+# HOLD RUN
+# Walks a state-holding cell through every state that it must hold: the
+# levels that force the node, then one move to the inputs that leave it to
+# itself. The output must sit at the level that the next-state function
+# gives at the end of each step.
+proc char::hold_steps {description} {
+    set node [lindex [dict keys [dict get $description next]] 0]
+    set rule [dict get $description next $node]
+    set output [lindex [dict get $description outputs] 0]
+    set steps {}
+    set value {}
+    foreach held [held_states $description] {
+        set state [dict get $held state]
+        set inputs [dict filter $state key {*}[dict get $description inputs]]
+        if {[dict get $held preset] eq $inputs} continue
+        foreach vector [list [dict get $held preset] $inputs] {
+            set before [expr {$value eq {} ? 0 : $value}]
+            set value [evaluate $rule [dict merge $vector [list $node $before]]]
+            lappend steps [dict create inputs $vector \
+                expected [evaluate [dict get $description function $output] [dict merge $vector [list $node $value]]]]
+        }
+    }
+    if {![llength $steps]} {
+        fail "[dict get $description name]: no state is held"
+    }
+    return $steps
+}
+
+proc char::hold_deck {description corner netlist steps} {
+    variable hold_step_ns
+    set vdd [dict get [corner $corner] vdd]
+    set output [lindex [dict get $description outputs] 0]
+    set lines [list [header $description $corner $netlist]]
+    foreach pin [dict get $description inputs] {
+        set points {}
+        set k 0
+        foreach step $steps {
+            set level [expr {[dict get $step inputs $pin] ? $vdd : 0}]
+            set at [expr {$k * $hold_step_ns}]
+            if {$k == 0} {
+                lappend points 0 $level
+            } else {
+                lappend points ${at}n [lindex $points end] [format %.6gn [expr {$at + 0.05}]] $level
+            }
+            incr k
+        }
+        lappend lines "v$pin $pin 0 pwl($points)"
+    }
+    lappend lines "c$output $output 0 0.0234p" .control "set num_threads=1" \
+        "tran 10p [expr {[llength $steps] * $hold_step_ns}]n"
+    for {set k 1} {$k <= [llength $steps]} {incr k} {
+        lappend lines "meas tran level$k find v($output) at=[format %.6gn [expr {$k * $hold_step_ns - 0.01}]]" \
+            "echo \"CHAR h$k level=\$&level$k\""
+    }
+    lappend lines quit .endc .end
+    join $lines \n
+}
+
+# The level of each step against its rail
+proc char::hold_figures {steps found vdd} {
+    variable settled
+    set levels {}
+    set k 0
+    foreach step $steps {
+        set level [dict get $found h[incr k] level]
+        set rail [expr {[dict get $step expected] ? $vdd : 0}]
+        if {abs($level - $rail) > $settled * $vdd} {
+            fail "the output is at $level V after step $k ([state_text [dict get $step inputs]]), not within [expr {100 * $settled}] % of $rail V"
+        }
+        lappend levels [format %.4g $level]
+    }
+    return $levels
+}
+
+proc char::characterise_hold {description corner netlist folder} {
+    if {[dict get $description kind] ne "state"} {
+        fail "[dict get $description name] holds no state"
+    }
+    set steps [hold_steps $description]
+    set log [ngspice $folder [hold_deck $description $corner $netlist $steps]]
+    set labels {}
+    for {set k 1} {$k <= [llength $steps]} {incr k} {
+        lappend labels h$k
+    }
+    set found [measurements $log $labels level]
+    set levels [hold_figures $steps $found [dict get [corner $corner] vdd]]
+    dict create cell [dict get $description name] corner $corner arc hold \
+        steps [lmap step $steps {state_text [dict get $step inputs]}] \
+        expected [lmap step $steps {dict get $step expected}] levels $levels
 }
 
 # MAIN
@@ -389,6 +595,8 @@ proc char::main {arguments} {
     file delete [file join $folder result.tcl]
     if {$arc eq "leakage"} {
         set result [characterise_leakage $description $corner $netlist $folder]
+    } elseif {$arc eq "hold"} {
+        set result [characterise_hold $description $corner $netlist $folder]
     } else {
         set result [characterise_arc $description $arc $corner $netlist $folder \
             [dict get $options -slews] [dict get $options -loads]]

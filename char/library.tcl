@@ -16,8 +16,8 @@ namespace eval char {
     variable thresholds {input 50 output 50 lower 20 upper 80}      ;# percent of swing
 
     variable cells [dict create]
-    variable kinds {logic tie tap fill}
-    variable keys {ports inputs outputs supplies kind function arcs verilog footprint window}
+    variable kinds {logic tie tap fill state}
+    variable keys {ports inputs outputs supplies kind function next arcs verilog footprint window}
 }
 
 proc char::fail {message} {
@@ -88,8 +88,8 @@ proc char::cell {name body} {
     if {[llength $body] % 2} {
         fail "$name: the description is not a list of keys and values"
     }
-    set description [dict merge {supplies {VDD VSS} inputs {} outputs {} function {} arcs {}
-        verilog {} footprint {} window {3 40}} $body]
+    set description [dict merge {supplies {VDD VSS} inputs {} outputs {} function {} next {}
+        arcs {} verilog {} footprint {} window {3 40}} $body]
     foreach key [dict keys $description] {
         if {$key ni $keys} {
             fail "$name: unknown key $key"
@@ -115,8 +115,22 @@ proc char::cell {name body} {
     if {[llength $ports] != [llength [concat {*}[dict values [dict filter $description key inputs outputs supplies]]]]} {
         fail "$name: ports $ports are not each exactly one input, output or supply"
     }
-    if {"leakage" in $ports} {
-        fail "$name: a pin named leakage would share the leakage run folder"
+    foreach job {leakage hold} {
+        if {$job in $ports} {
+            fail "$name: a pin named $job would share the $job run folder"
+        }
+    }
+    set next [dict get $description next]
+    if {($kind eq "state") != ([dict size $next] > 0)} {
+        fail "$name: a next-state function goes with kind state, and only there"
+    }
+    if {[dict size $next] > 1} {
+        fail "$name: only one internal node is characterised, not [dict keys $next]"
+    }
+    foreach node [dict keys $next] {
+        if {$node in $ports} {
+            fail "$name: the internal node $node is also a port"
+        }
     }
     dict set description name $name
     dict set description arcs [arc_list $description]
@@ -144,19 +158,26 @@ proc char::arc_list {description} {
     set inputs [dict get $description inputs]
     set outputs [dict get $description outputs]
     set functions [dict get $description function]
+    set nodes [dict keys [dict get $description next]]
     foreach output $outputs {
         if {![dict exists $functions $output]} {
             fail "$name: output $output has no function"
         }
-        set used [names [dict get $functions $output]]
-        foreach pin $used {
-            if {$pin ni $inputs} {
+        foreach pin [names [dict get $functions $output]] {
+            if {$pin ni $inputs && $pin ni $nodes} {
                 fail "$name: the function of $output names $pin, which is not an input"
             }
         }
     }
-    if {$kind eq "logic" && (![llength $inputs] || ![llength $outputs])} {
-        fail "$name: a logic cell needs inputs and outputs"
+    dict for {node next} [dict get $description next] {
+        foreach pin [names $next] {
+            if {$pin ni $inputs && $pin ne $node} {
+                fail "$name: the next state of $node names $pin, which is neither an input nor $node"
+            }
+        }
+    }
+    if {$kind in {logic state} && (![llength $inputs] || ![llength $outputs])} {
+        fail "$name: a $kind cell needs inputs and outputs"
     }
     if {$kind eq "tie" && ([llength $inputs] || [llength $outputs] != 1)} {
         fail "$name: a tie cell has one output and no input"
@@ -179,6 +200,9 @@ proc char::arc_list {description} {
             dict set arc name $related
         }
         set arcname [dict get $arc name]
+        if {$arcname in {leakage hold}} {
+            fail "$name: an arc named $arcname would share the $arcname run folder"
+        }
         if {$arcname in $seen} {
             fail "$name: two arcs are named $arcname; give each a name"
         }
@@ -189,17 +213,23 @@ proc char::arc_list {description} {
         if {$sense ni {positive_unate negative_unate}} {
             fail "$name: arc $arcname has sense $sense; only unate arcs are characterised"
         }
-        set sides [lsearch -all -inline -exact -not $inputs $related]
+        set sides [concat [lsearch -all -inline -exact -not $inputs $related] $nodes]
+        set cases [dict create rise {} fall {}]
         set wanted {}
         foreach state [side_states $sides] {
-            set low [evaluate [dict get $functions $output] [dict merge $state [list $related 0]]]
-            set high [evaluate [dict get $functions $output] [dict merge $state [list $related 1]]]
-            if {$low == $high} continue
-            if {($high > $low) != ($sense eq "positive_unate")} {
-                fail "$name: arc $arcname is $sense, and with [state_text $state] it is not"
-            }
             if {$when ne {} && ![evaluate $when $state]} continue
-            lappend wanted $state
+            foreach edge {rise fall} {
+                lassign [expr {$edge eq "rise" ? {0 1} : {1 0}}] from to
+                set switches [switches $description $output $state $related $from $to]
+                if {$switches eq {}} continue
+                if {($switches eq "rise") != (($edge eq "rise") == ($sense eq "positive_unate"))} {
+                    fail "$name: arc $arcname is $sense, and with [state_text $state] it is not"
+                }
+                dict lappend cases $edge $state
+                if {$state ni $wanted} {
+                    lappend wanted $state
+                }
+            }
         }
         set listed {}
         foreach state $states {
@@ -212,18 +242,90 @@ proc char::arc_list {description} {
             fail "$name: arc $arcname lists the side states \{$listed\}, and its function and when allow \{$wanted\}"
         }
         dict set arc states $wanted
+        dict set arc cases $cases
         lappend arcs $arc
     }
-    if {$kind eq "logic"} {
+    if {$kind in {logic state}} {
         foreach output $outputs {
             foreach input [names [dict get $functions $output]] {
+                if {$input in $nodes} continue
                 if {![llength [lsearch -all -exact [lmap arc $arcs {list [dict get $arc related] [dict get $arc output]}] [list $input $output]]]} {
                     fail "$name: no arc from $input to $output"
+                }
+            }
+            if {$kind eq "state"} {
+                foreach input $inputs {
+                    if {![llength [lsearch -all -exact [lmap arc $arcs {list [dict get $arc related] [dict get $arc output]}] [list $input $output]]]} {
+                        fail "$name: no arc from $input to $output"
+                    }
                 }
             }
         }
     }
     return $arcs
+}
+
+# How the output moves when the related pin goes from one level to the other
+# with the side state held: rise, fall or nothing. In a state-holding cell
+# the state must be one that the starting inputs keep.
+proc char::switches {description output state related from to} {
+    set function [dict get $description function $output]
+    set next [dict get $description next]
+    set before [dict merge $state [list $related $from]]
+    set after [dict merge $state [list $related $to]]
+    dict for {node rule} $next {
+        if {[evaluate $rule $before] != [dict get $before $node]} {
+            return {}
+        }
+        dict set after $node [evaluate $rule $after]
+    }
+    set low [evaluate $function $before]
+    set high [evaluate $function $after]
+    if {$low == $high} {
+        return {}
+    }
+    expr {$high > $low ? "rise" : "fall"}
+}
+
+# STATE-HOLDING CELLS
+# Input levels that set the internal node to the given value whatever it
+# held, with the related pin (if any) at its starting level
+proc char::forcing {description node value related from} {
+    set rule [dict get $description next $node]
+    set inputs [dict get $description inputs]
+    foreach vector [side_states $inputs] {
+        if {$related ne {} && [dict get $vector $related] != $from} continue
+        set kept [evaluate $rule [dict merge $vector [list $node 0]]]
+        set held [evaluate $rule [dict merge $vector [list $node 1]]]
+        if {$kept == $value && $held == $value} {
+            return $vector
+        }
+    }
+    fail "[dict get $description name]: no input levels with $related at $from set $node to $value"
+}
+
+# The stable states (inputs and internal node) and the levels that set each
+# one: the inputs themselves where they force the node, else the forcing
+# levels followed by a move to these inputs
+proc char::held_states {description} {
+    set next [dict get $description next]
+    set node [lindex [dict keys $next] 0]
+    set inputs [dict get $description inputs]
+    set states {}
+    foreach vector [side_states $inputs] {
+        foreach value {0 1} {
+            set state [dict merge $vector [list $node $value]]
+            if {[evaluate [dict get $next $node] $state] != $value} continue
+            set other [evaluate [dict get $next $node] [dict merge $vector [list $node [expr {!$value}]]]]
+            if {$other == $value} {
+                set preset $vector
+            } else {
+                set preset [forcing $description $node $value {} {}]
+            }
+            lappend states [dict create state $state preset $preset]
+        }
+    }
+    return $states
 }
 
 # Every assignment of 0 and 1 to the pins, in counting order with the first pin highest
@@ -352,10 +454,15 @@ proc char::run_folder {corner cell job} {
     file join $root build char $corner $cell $job
 }
 
-# Jobs of a cell: one per arc, and one for leakage
+# Jobs of a cell: one per arc, one for leakage, and a hold run where the
+# cell holds a state
 proc char::jobs {cell} {
     set description [describe $cell]
-    concat [lmap arc [dict get $description arcs] {dict get $arc name}] leakage
+    set jobs [concat [lmap arc [dict get $description arcs] {dict get $arc name}] leakage]
+    if {[dict get $description kind] eq "state"} {
+        lappend jobs hold
+    }
+    return $jobs
 }
 
 # AREA FROM LEF

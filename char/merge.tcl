@@ -119,6 +119,10 @@ proc char::cell_text {description area results leakage} {
         }
     }
 
+    if {$kind eq "state"} {
+        append text [statetable_text $description]
+    }
+
     # Input pins
     foreach pin [dict get $description inputs] {
         set rise {}
@@ -148,11 +152,12 @@ proc char::cell_text {description area results leakage} {
 
     # Output pins
     foreach pin [dict get $description outputs] {
+        set function [expr {$kind eq "state" ? "state_function" : "function"}]
         append text "    pin ($pin) \{
       direction : output;
-      function : \"[dict get $description function $pin]\";
+      $function : \"[dict get $description function $pin]\";
 "
-        if {$kind eq "logic"} {
+        if {$kind in {logic state}} {
             append text "      max_capacitance : [number [lindex $loads end]];\n      min_capacitance : [number [lindex $loads 0]];\n"
         }
         foreach result $results {
@@ -185,6 +190,36 @@ proc char::cell_text {description area results leakage} {
     append text "  \}\n"
 }
 
+# The next-state function as a statetable over every input level, and the
+# internal pin that holds it
+proc char::statetable_text {description} {
+    set inputs [dict get $description inputs]
+    set rows {}
+    dict for {node rule} [dict get $description next] {
+        foreach vector [side_states $inputs] {
+            set low [evaluate $rule [dict merge $vector [list $node 0]]]
+            set high [evaluate $rule [dict merge $vector [list $node 1]]]
+            switch -- $low$high {
+                00 { set next L }
+                11 { set next H }
+                01 { set next N }
+                default { fail "[dict get $description name]: $node toggles with [state_text $vector]; a statetable row cannot say so here" }
+            }
+            lappend rows "[join [lmap pin $inputs {expr {[dict get $vector $pin] ? "H" : "L"}}]] : - : $next"
+        }
+        set pad [string repeat " " 15]
+        append text "    statetable (\"[join $inputs]\", \"$node\") \{
+      table : \"[join $rows " ,\\\n$pad"]\";
+    \}
+    pin ($node) \{
+      direction : internal;
+      internal_node : \"$node\";
+    \}
+"
+    }
+    return $text
+}
+
 proc char::check_result {result cell corner job} {
     foreach {key wanted} [list cell $cell corner $corner arc $job] {
         if {[dict get $result $key] ne $wanted} {
@@ -201,10 +236,10 @@ proc char::merge {corner cells lef_pattern char_root} {
         foreach job [jobs $cell] {
             set result [read_result [file join $char_root $corner $cell $job result.tcl]]
             check_result $result $cell $corner $job
-            if {$job eq "leakage"} {
-                set leakage $result
-            } else {
-                lappend results $result
+            switch -- $job {
+                leakage { set leakage $result }
+                hold {}
+                default { lappend results $result }
             }
         }
         set area [lef_area [string map [list {{cell}} $cell] $lef_pattern] $cell]

@@ -63,6 +63,30 @@ checks this on each built LEF.
    * - TIELO
      - Y
      - (1.20, 0.84)
+   * - AOI21_X1
+     - B, A2, A1, Y
+     - (0.72, 1.26), (1.20, 1.26), (1.68, 1.26), (0.24, 1.26)
+   * - OAI21_X1
+     - B, A2, A1, Y
+     - (0.72, 1.26), (1.20, 1.26), (1.68, 1.26), (0.24, 1.68)
+   * - AOI22_X1
+     - A2, A1, B1, B2, Y
+     - (0.72, 1.26), (1.20, 1.26), (1.68, 1.26), (2.16, 1.26), (2.64, 1.26)
+   * - NAND4_X1
+     - A, B, C, D, Y
+     - (0.72, 1.26), (1.20, 1.26), (1.68, 1.26), (2.16, 1.26), (0.24, 1.26)
+   * - NOR4_X1
+     - A, B, C, D, Y
+     - (0.72, 1.26), (1.20, 1.26), (1.68, 1.26), (2.16, 1.26), (0.24, 2.10)
+   * - C2_X1
+     - A, B, Y
+     - (1.68, 1.26), (3.12, 1.26), (0.24, 0.84)
+
+A bare landing (0.29 x 0.21 um) is under the Metal1 least area of
+0.09 um2 (M1.d), so every input pad is at least 0.30 um high. The pads of a
+cell's inputs all sit on track 3 between the actives, which leaves the
+straps that join a node's columns over the top of the NMOS or the bottom
+of the PMOS, 0.18 um from the pads.
 
 The abstract is written by Magic's ``lef write`` without ``-hide``. With
 ``-hide``, Magic 8.3.629 reduced each pin to the one tile under its label,
@@ -72,42 +96,115 @@ shapes.
 Cells
 -----
 
+X1 logic cells take Wn = 0.68 um and Wp = 1.10 um, the widest devices
+that the bands and the gate end caps of mirrored rows allow. The gate runs
+from y = 0.09 to 2.85, which keeps Gat.b to the poly of a row mirrored
+about either rail, and Gat.c (0.18 um) puts the NMOS active at y >= 0.27
+and the PMOS active at y <= 2.67. The NWell and pSD edges set the other
+ends, y <= 0.95 and y >= 1.57. The kit's _1 cells use 0.74 and 1.12 um.
+
 .. list-table::
    :header-rows: 1
 
    * - cell
      - sites
      - area um2
+     - transistors
      - devices (W in um, L 0.13 um)
    * - INV_X1
      - 3
      - 4.2336
-     - NMOS 0.55, PMOS 0.84
+     - 2
+     - NMOS 0.68, PMOS 1.10
    * - BUF_X2
      - 5
      - 7.056
+     - 6
      - input stage NMOS 0.55, PMOS 0.82; output 2 x NMOS 0.55, 2 x PMOS 0.82
    * - TIEHI
      - 3
      - 4.2336
+     - 2
      - diode-connected NMOS 0.55 holding the gate of a PMOS 0.84
    * - TIELO
      - 3
      - 4.2336
+     - 2
      - diode-connected PMOS 0.84 holding the gate of an NMOS 0.55
    * - TAP
      - 2
      - 2.8224
+     - 0
      - N+ well tie to VDD, P+ substrate tie to VSS
    * - FILL1, FILL2, FILL4
      - 1, 2, 4
      - 1.4112, 2.8224, 5.6448
+     - 0
      - rails, NWell and pSD only
+   * - AOI21_X1
+     - 5
+     - 7.056
+     - 6
+     - NMOS 0.68, PMOS 1.10
+   * - OAI21_X1
+     - 5
+     - 7.056
+     - 6
+     - NMOS 0.68, PMOS 1.10
+   * - AOI22_X1
+     - 6
+     - 8.4672
+     - 8
+     - NMOS 0.68, PMOS 1.10
+   * - NAND4_X1
+     - 6
+     - 8.4672
+     - 8
+     - NMOS 0.68, PMOS 1.10
+   * - NOR4_X1
+     - 6
+     - 8.4672
+     - 8
+     - NMOS 0.68, PMOS 1.10
+   * - C2_X1
+     - 8
+     - 11.2896
+     - 12
+     - NMOS 0.68 and PMOS 1.10, except the NMOS of the Y-gated holding
+       device and of A' in the holding pair, at 0.35
+
+Widths
+------
+
+A contacted gate pitch is 0.51 um (a 0.16 um contact, Cnt.f 0.11 um to
+each gate, and the 0.13 um gate), two gates in series with no contact
+between them sit 0.31 um apart (Gat.b), and the first and last contact
+columns sit 0.255 um from the cell edge (Act.b / 2 and Cnt.c 0.07 um).
+
+- AOI21_X1 and OAI21_X1 need a contact between every pair of gates in one
+  of their networks (the PMOS of AOI21_X1, the NMOS of OAI21_X1), which
+  is 3 x 0.51 + 2 x 0.255 = 2.04 um, more than 4 sites (1.92 um).
+- AOI22_X1, NAND4_X1 and NOR4_X1 have a network with five contacted
+  columns, 4 x 0.51 + 2 x 0.255 = 2.55 um, more than 5 sites (2.40 um).
+- C2_X1 has six gates on one strip with five contacted pitches and one
+  series pair, 2 x 0.255 + 4 x 0.51 + 0.82 = 3.37 um, 0.01 um more than
+  7 sites (3.36 um).
+
+In every ordering of C2_X1's strip one input has to cross the wire that
+joins the inner node's NMOS and PMOS columns. A crosses on track 3, and
+the Y feedback reaches its gate on track 2, under the A wire. A gate
+contact on track 2 needs its active to stop at y = 0.62 (Cnt.e), so the
+NMOS of the Y-gated device is 0.35 um, and A' beside it narrows with it,
+since a step in the active between the two gates would break Act.c. Both
+devices only hold the inner node, and the input that switches the cell
+turns the holding path off, so neither drives an edge. The set and reset
+stacks and the output inverter are full width.
 
 BUF_X2 shares one active between its stages. The first stage's output runs
 on Metal1 between the actives to the output gates, whose contact sits above
 the input pad. That pushes the PMOS up to y = 1.85, and Wp is 0.82 um, the
-most that keeps Gat.b to the poly of a row mirrored about VDD.
+most that keeps Gat.b to the poly of a row mirrored about VDD. Its two
+output fingers give 1.10 um of NMOS and 1.64 um of PMOS.
 
 The tie cells drive their output through a device whose gate is held by a
 diode-connected transistor of the other type. No gate is tied to a rail.

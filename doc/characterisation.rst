@@ -82,6 +82,37 @@ a number, when a point is missing, or when the output does not start within
 10 % of its rail or end within 2 % of the other one. The window after the
 ramp is 3 ns plus 40 ns for each pF of load.
 
+State-holding cells
+-------------------
+
+C2_X1 holds its output while its inputs differ, so its description gives a
+next-state function for an internal node, ``IQ = A&B | (A|B)&IQ``, with
+``Y = IQ``. The characteriser treats IQ as one more side input.
+
+- An arc is run from each state that makes it switch. A rising with B high
+  starts from Y low, and A falling with B low starts from Y high, so each
+  edge has its own side state.
+- Such a state cannot be set by an operating point, which may settle either
+  way. The side pins start at levels that force the node (A and B both low
+  for Y low, both high for Y high) and move to the side state 0.1 to 0.2 ns
+  into the run. The input edge starts 1 ns later, and every measure, the
+  charges included, is taken from that time.
+- Leakage is an operating point in each of the six stable states, one
+  deck for each, with a ``.nodeset`` on Y that picks the held level. The
+  level that Y settles at is read back and must be within 2 % of it. A
+  transient cannot stand in here: a node that a PMOS pulls low is still
+  drawing a few nA of subthreshold current 3 ns after the move, 35 times
+  the leakage. Its ``when`` names Y as well as the inputs.
+- A hold run (``build/char/CORNER/C2_X1/hold``) walks the cell through
+  every state that it must hold, each after the levels that force it, in
+  5 ns steps with 23.4 fF on Y. The output must be within 2 % of the level
+  that the next-state function gives at the end of every step, or the run
+  and the build fail.
+
+Its Liberty carries a ``statetable`` on IQ, an internal pin for IQ, and
+``state_function : "IQ"`` on Y, with positive-unate arcs from A and B. The
+Verilog model holds in a ``reg`` that follows the inputs when they agree.
+
 Verilog models
 --------------
 
@@ -157,4 +188,11 @@ limits, the settling and window limits of a point, the hand figures of one
 point, the choice of the slowest side state in both orders, missing and
 garbled ngspice output, missing and incomplete results, the Liberty reader
 on garbled and truncated files, and that each committed specify delay is
-the typical table's entry at the point above, rise first.
+the typical table's entry at the point above, rise first. For the
+C-element they cover the side state of each edge, the preset that the deck
+applies before the edge, the states that the hold run visits, a held level
+just inside and just outside 2 % of either rail, a short and a garbled hold
+log, the statetable rows, and descriptions that must fail. Two tests run
+the hold run itself, on a C-element netlist drawn by hand, which passes,
+and on an AND gate under its name, which must fail at the first held high
+level.

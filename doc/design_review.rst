@@ -117,6 +117,30 @@ First review
      - Ties use ``nsd`` with ``nsc`` and ``psd`` with ``psc``.
      - ``signoff`` drc of TAP alone and in the abutment rows, run in this
        step.
+   * - R19
+     - The C-element's fall-back Liberty form, a latch with enable
+       (A & B) | (!A & !B) and data A, makes A both its data and its enable,
+       so its setup and hold would be taken against itself.
+     - medium
+     - No latch fall-back. C2_X1 ships with a ``statetable`` on the internal
+       node IQ and positive-unate arcs from A and B.
+     - ``signoff`` logic, liberty and arcs of C2_X1 at both corners, which
+       read the statetable form and pass in this step's run, and the hold
+       run of ``char/char.tcl``, which walks every held state of the
+       extracted C2_X1 at both corners on each build. The tests
+       ``char-9.11`` and ``char-9.12`` run it on a C-element drawn by hand
+       and on an AND gate in its place, which must fail.
+   * - R20
+     - A random layout-fault draw left three faults in TAP that no check of
+       the cells catches: its substrate-tie Metal1 removed, its well-tie
+       Metal1 removed, and its P+ tie diffusion removed.
+     - low
+     - Each stands in ``signoff/pending`` as a project row with that
+       reason. The substrate-tie cut is planted against the routed block in
+       step 3, and the other two are tried there once, in a copy, and their
+       rows go only if caught.
+     - Not yet run. The three rows are in ``signoff/pending``; step 3 adds
+       the routed block and the TAP fault.
 
 Second review
 -------------

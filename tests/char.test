@@ -16,7 +16,7 @@ proc message {script} {
 # A point of an INV_X1 arc, input rising at slew 0.0966 ns and 23.4 fF
 proc point {edge args} {
     dict merge [dict create state {} edge $edge slew 0.0966 load 0.0234 ramp 0.161 \
-        middle 0.1305 stop 4.147] $args
+        preset 0 middle 0.1305 stop 4.147] $args
 }
 
 proc values {args} {
@@ -276,7 +276,134 @@ test char-8.5 {the committed models hold the typical tables at the point} -body 
         }
     }
     list $count $problems
-} -result {2 {}}
+} -result {22 {}}
+
+# STATE-HOLDING CELLS
+proc c2_netlist {} {
+    file join $::cases c2_schematic.spice
+}
+
+proc c2_arc {name} {
+    foreach arc [dict get [char::describe C2_X1] arcs] {
+        if {[dict get $arc name] eq $name} {
+            return $arc
+        }
+    }
+}
+
+proc c2_with {args} {
+    set body [dict merge {ports {A B Y VDD VSS} kind state inputs {A B} outputs Y
+        function {Y IQ} next {IQ {(A&B)|((A|B)&IQ)}}
+        arcs {{related A output Y sense positive_unate states {{B 0 IQ 1} {B 1 IQ 0}}}
+              {related B output Y sense positive_unate states {{A 0 IQ 1} {A 1 IQ 0}}}}} $args]
+    char::cell NOKIT_C2 $body
+    char::describe NOKIT_C2
+}
+
+test char-9.1 {each edge of A starts from the state that makes it switch} -body {
+    dict get [c2_arc A] cases
+} -result {rise {{B 1 IQ 0}} fall {{B 0 IQ 1}}}
+
+test char-9.2 {B is set from the forcing levels before A moves} -body {
+    list [char::preset_levels [char::describe C2_X1] [c2_arc A] {B 1 IQ 0} rise] \
+        [char::preset_levels [char::describe C2_X1] [c2_arc A] {B 0 IQ 1} fall]
+} -result {{B {0 1}} {B {1 0}}}
+
+test char-9.3 {the arc deck moves B during the preset, before A's edge} -body {
+    set points [char::schedule [char::describe C2_X1] [c2_arc A] typ_1p20V_25C 0.0966 0.0234]
+    set deck [char::arc_deck [char::describe C2_X1] [c2_arc A] typ_1p20V_25C [c2_netlist] $points]
+    list [regexp -all -inline -line {^alter @vB.*$} $deck] \
+        [regexp -all -inline -line {^  alter @vA.*$} $deck] \
+        [llength [regexp -all -inline -line {td=1.0n} $deck]]
+} -result {{{alter @vB[pwl] = [ 0 1.2 0.1n 1.2 0.2n 0 ]} {alter @vB[pwl] = [ 0 0 0.1n 0 0.2n 1.2 ]}} {{  alter @vA[pwl] = [ 0 1.20 1.05n 1.20 $ends[$k] 0 ]} {  alter @vA[pwl] = [ 0 0 1.05n 0 $ends[$k] 1.20 ]}} 8}
+
+test char-9.4 {the hold run visits every held state after its forcing levels} -body {
+    lmap step [char::hold_steps [char::describe C2_X1]] {
+        list [char::state_text [dict get $step inputs]] [dict get $step expected]
+    }
+} -result {{!A&!B 0} {!A&B 0} {A&B 1} {!A&B 1} {!A&!B 0} {A&!B 0} {A&B 1} {A&!B 1}}
+
+test char-9.5 {leakage states tell the held states apart by the output} -body {
+    lmap entry [char::leakage_states [char::describe C2_X1]] {char::state_text [dict get $entry when]}
+} -result {!A&!B&!Y !A&B&!Y !A&B&Y A&!B&!Y A&!B&Y A&B&Y}
+
+proc hold_found {args} {
+    set found {}
+    set k 0
+    foreach level $args {
+        dict set found h[incr k] level $level
+    }
+    return $found
+}
+
+set two_steps {{inputs {A 1 B 1} expected 1} {inputs {A 1 B 0} expected 1}}
+
+test char-9.6 {a held level within 2 % of its rail passes} -body {
+    char::hold_figures $two_steps [hold_found 1.2 1.1761] 1.2
+} -result {1.2 1.176}
+
+test char-9.7 {a held level just over 2 % short of its rail fails} -body {
+    char::hold_figures $two_steps [hold_found 1.2 1.1759] 1.2
+} -returnCodes error -match glob -result {*after step 2 (A&!B), not within 2.0 % of 1.2 V}
+
+test char-9.8 {a low level just over 2 % off ground fails} -body {
+    char::hold_figures {{inputs {A 0 B 1} expected 0}} [hold_found 0.0241] 1.2
+} -returnCodes error -match glob -result {*after step 1 (!A&B), not within 2.0 % of 0 V}
+
+test char-9.9 {a hold log without a step fails} -body {
+    char::measurements [makeFile "CHAR h1 level=1.2\n" hold_cut.log $scratch] {h1 h2} level
+} -returnCodes error -match glob -result {*no measurement line for h2}
+
+test char-9.10 {a garbled hold level fails} -body {
+    char::measurements [makeFile "CHAR h1 level=1.2v\n" hold_garbled.log $scratch] h1 level
+} -returnCodes error -match glob -result {*level of h1 is "1.2v", not a number}
+
+test char-9.11 {the C-element drawn by hand holds every state} -body {
+    set result [char::characterise_hold [char::describe C2_X1] typ_1p20V_25C [c2_netlist] \
+        [file join $scratch hold_good]]
+    dict get $result expected
+} -result {0 0 1 1 0 0 1 1}
+
+test char-9.12 {an AND gate in its place fails the hold run} -body {
+    char::characterise_hold [char::describe C2_X1] typ_1p20V_25C [file join $cases c2_and.spice] \
+        [file join $scratch hold_and]
+} -returnCodes error -match glob -result {*after step 4 (!A&B), not within 2.0 % of 1.2 V}
+
+test char-9.13 {a held state's leakage deck sets the output by a nodeset} -body {
+    set entry [lindex [char::leakage_states [char::describe C2_X1]] 2]
+    set deck [char::held_leakage_deck [char::describe C2_X1] typ_1p20V_25C [c2_netlist] $entry]
+    regexp -all -inline -line {^(?:vA|vB|\.nodeset) .*$} $deck
+} -result {{vA A 0 0} {vB B 0 1.2} {.nodeset v(Y)=1.2}}
+
+test char-9.14 {leakage of an AND gate in its place fails at the first held state} -body {
+    char::characterise_leakage [char::describe C2_X1] typ_1p20V_25C [file join $cases c2_and.spice] \
+        [file join $scratch leakage_and]
+} -returnCodes error -match glob -result {*s3/ngspice.log: the operating point puts Y at * V, not in the state !A&B&Y}
+
+test char-9.15 {the statetable holds where the inputs differ} -body {
+    regexp -all -inline {[LH] [LH] : - : [LHN]} [char::statetable_text [char::describe C2_X1]]
+} -result {{L L : - : L} {L H : - : N} {H L : - : N} {H H : - : H}}
+
+test char-9.16 {a next state that toggles fails the statetable} -body {
+    char::statetable_text {name NOKIT_T inputs {A B} next {IQ {(A&B)^IQ}}}
+} -returnCodes error -match glob -result {*toggles with A&B*}
+
+test char-9.17 {a side state that does not switch the output fails} -body {
+    c2_with arcs {{related A output Y sense positive_unate states {{B 1 IQ 0} {B 1 IQ 1}}}
+        {related B output Y sense positive_unate states {{A 0 IQ 1} {A 1 IQ 0}}}}
+} -returnCodes error -match glob -result {*arc A lists the side states*}
+
+test char-9.18 {a next-state function on a logic cell fails} -body {
+    c2_with kind logic
+} -returnCodes error -match glob -result {*goes with kind state, and only there}
+
+test char-9.19 {an internal node named as a port fails} -body {
+    c2_with ports {A B Y IQ VDD VSS} inputs {A B IQ}
+} -returnCodes error -match glob -result {*internal node IQ is also a port}
+
+test char-9.20 {a hold run of a cell that holds nothing fails} -body {
+    char::characterise_hold [char::describe INV_X1] typ_1p20V_25C [c2_netlist] [file join $scratch hold_inv]
+} -returnCodes error -match glob -result {*INV_X1 holds no state}
 
 removeDirectory char_scratch
 cleanupTests

@@ -72,15 +72,19 @@ test template-1.4 {0.31 um rails leave no landing on track 1} -body {
 # PSD BAND IN THE WRITTEN GDS
 test template-2.1 {every cell but TAP holds the band} -body {
     set missing {}
-    foreach cell {INV_X1 BUF_X2 TIEHI TIELO FILL1 FILL2 FILL4} {
+    set count 0
+    foreach path [lsort [glob -directory [file join $root lef] {[A-Z]*.lef}]] {
+        set cell [file rootname [file tail $path]]
+        if {$cell eq "TAP"} continue
+        incr count
         set lef [pin_access::read_lef [file join $root build lef $cell.lef]]
         set width [dict get $lef $cell width]
         if {[catch {band [file join $root build gds $cell.gds] $cell 0 1.26 $width 3.14} message]} {
             lappend missing $message
         }
     }
-    set missing
-} -result {}
+    list $count $missing
+} -result {13 {}}
 
 test template-2.2 {TAP keeps the band beside its well tie} -body {
     band [file join $root build gds TAP.gds] TAP 0 1.26 0.30 3.14 0.66 1.26 0.96 3.14 0.30 2.30 0.66 3.14
@@ -136,13 +140,14 @@ test template-3.6 {a missing LEF fails} -body {
     pin_access::problems [file join $cases none.lef]
 } -returnCodes error -match glob -result {*no such file*}
 
-test template-3.7 {every pin of the built cells has a landing} -body {
+test template-3.7 {every pin of the committed cells has a landing} -body {
     set problems {}
-    foreach cell {INV_X1 BUF_X2 TIEHI TIELO TAP FILL1 FILL2 FILL4} {
-        lappend problems {*}[pin_access::problems [file join $root build lef $cell.lef]]
+    set paths [lsort [glob -directory [file join $root lef] {[A-Z]*.lef}]]
+    foreach path $paths {
+        lappend problems {*}[pin_access::problems $path]
     }
-    set problems
-} -result {}
+    list [llength $paths] $problems
+} -result {14 {}}
 
 removeDirectory template_scratch
 cleanupTests

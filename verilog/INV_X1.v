@@ -8,6 +8,6 @@ module INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.138, 0.123);
+    (A => Y) = (0.117, 0.109);
   endspecify
 endmodule

@@ -1,0 +1,11 @@
+.SUBCKT NOR4_X1 A B C D Y VDD VSS
+*.PININFO A:I B:I C:I D:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
+MN1 Y B VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
+MN2 Y C VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
+MN3 Y D VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
+MP0 Y A p1 VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
+MP1 p1 B p2 VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
+MP2 p2 C p3 VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
+MP3 p3 D VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1 m=1
+.ENDS
