@@ -126,8 +126,10 @@ Results
 -------
 
 Figures at 0.0966 ns and 0.0234 pF, read from the Liberty files that
-``make check`` built on 2026-12-22 at commit 176855b and that are committed
-in ``lib/``, in ps, fF and pW.
+``make all`` built on 2026-12-22 from the sources of commit e0a0c9c and
+that are committed there in ``lib/``, in ps, fF and pW. Each delay and slew
+is the greatest over the cell's arcs, and the input capacitance is that of
+the heaviest pin.
 
 .. list-table::
    :header-rows: 1
@@ -142,20 +144,20 @@ in ``lib/``, in ps, fF and pW.
      - leakage
    * - INV_X1
      - typ
-     - 137.7
-     - 123.4
-     - 132.1
-     - 102.6
-     - 2.38
-     - 42.9
+     - 117.0
+     - 108.8
+     - 104.0
+     - 83.7
+     - 2.93
+     - 55.2
    * - INV_X1
      - slow
-     - 194.1
-     - 178.9
-     - 204.7
-     - 171.3
-     - 2.29
-     - 222.4
+     - 162.0
+     - 153.9
+     - 160.0
+     - 137.6
+     - 2.82
+     - 292.2
    * - BUF_X2
      - typ
      - 126.0
@@ -172,6 +174,106 @@ in ``lib/``, in ps, fF and pW.
      - 96.1
      - 2.50
      - 654.0
+   * - AOI21_X1
+     - typ
+     - 212.9
+     - 174.9
+     - 220.9
+     - 165.1
+     - 3.11
+     - 99.1
+   * - AOI21_X1
+     - slow
+     - 319.4
+     - 269.9
+     - 343.0
+     - 273.2
+     - 3.00
+     - 418.2
+   * - OAI21_X1
+     - typ
+     - 212.1
+     - 176.3
+     - 225.8
+     - 162.4
+     - 3.16
+     - 99.4
+   * - OAI21_X1
+     - slow
+     - 319.4
+     - 271.7
+     - 350.8
+     - 269.0
+     - 3.04
+     - 422.3
+   * - AOI22_X1
+     - typ
+     - 227.9
+     - 183.5
+     - 232.0
+     - 173.2
+     - 3.22
+     - 118.6
+   * - AOI22_X1
+     - slow
+     - 341.7
+     - 284.2
+     - 359.5
+     - 286.5
+     - 3.11
+     - 535.7
+   * - NAND4_X1
+     - typ
+     - 131.9
+     - 304.7
+     - 121.5
+     - 319.1
+     - 3.11
+     - 76.2
+   * - NAND4_X1
+     - slow
+     - 185.0
+     - 491.4
+     - 187.8
+     - 529.2
+     - 2.99
+     - 171.1
+   * - NOR4_X1
+     - typ
+     - 399.0
+     - 120.3
+     - 451.0
+     - 96.8
+     - 3.11
+     - 84.7
+   * - NOR4_X1
+     - slow
+     - 617.1
+     - 173.3
+     - 701.4
+     - 160.5
+     - 3.00
+     - 431.5
+   * - C2_X1
+     - typ
+     - 189.5
+     - 194.9
+     - 115.0
+     - 98.4
+     - 5.28
+     - 183.3
+   * - C2_X1
+     - slow
+     - 283.4
+     - 295.1
+     - 178.6
+     - 161.8
+     - 5.09
+     - 791.2
+
+INV_X1 at Wn 0.68 and Wp 1.10 um gives 117.0 ps rise and 108.8 ps fall at
+typ, against 137.7 and 123.4 ps at Wn 0.55 and Wp 0.84 um (the Liberty of
+commit 176855b).
 
 TIEHI and TIELO leak 11.3 and 14.0 pW at typ, and 3.8 and 2.7 pW at slow,
 where the gate tunnelling that dominates them falls with the supply. TAP and
