@@ -224,14 +224,14 @@ proc char::arc_deck {description arc corner netlist points} {
 
         # A held cell is measured from the end of its preset
         if {$preset > 0} {
-            set after "td=${preset}n "
+            set delay "td=${preset}n "
             set since "from=${preset}n"
             set starting [list \
                 "  meas tran iin0 find i(v$related) at=${preset}n" \
                 "  meas tran ivdd0 find i(v$power) at=${preset}n" \
                 "  meas tran ystart find v($output) at=${preset}n"]
         } else {
-            set after {}
+            set delay {}
             set since from=0
             set starting [list \
                 "  let iin0 = i(v$related)\[0\]" \
@@ -242,10 +242,10 @@ proc char::arc_deck {description arc corner netlist points} {
             "  alter c$output = \$loads\[\$k\]" \
             "  alter @v$related\[pwl\] = \[ 0 $from ${begin}n $from \$ends\[\$k\] $to \]" \
             "  tran \$steps\[\$k\] \$stops\[\$k\]" \
-            "  meas tran tin when v($related)=$level(input) ${after}$edge=1" \
-            "  meas tran tout when v($output)=$level(output) ${after}$out=1" \
-            "  meas tran tearly when v($output)=$level($early) ${after}$out=1" \
-            "  meas tran tlate when v($output)=$level($late) ${after}$out=1" \
+            "  meas tran tin when v($related)=$level(input) ${delay}$edge=1" \
+            "  meas tran tout when v($output)=$level(output) ${delay}$out=1" \
+            "  meas tran tearly when v($output)=$level($early) ${delay}$out=1" \
+            "  meas tran tlate when v($output)=$level($late) ${delay}$out=1" \
             "  let last = length(time) - 1" \
             "  let tend = time\[last\]" \
             "  meas tran qin integ i(v$related) $since to=\$&tend" \

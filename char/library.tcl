@@ -245,19 +245,14 @@ proc char::arc_list {description} {
         dict set arc cases $cases
         lappend arcs $arc
     }
+    # A state-holding output follows every input through its node
     if {$kind in {logic state}} {
+        set pairs [lmap arc $arcs {list [dict get $arc related] [dict get $arc output]}]
         foreach output $outputs {
-            foreach input [names [dict get $functions $output]] {
-                if {$input in $nodes} continue
-                if {![llength [lsearch -all -exact [lmap arc $arcs {list [dict get $arc related] [dict get $arc output]}] [list $input $output]]]} {
+            set needed [expr {$kind eq "state" ? $inputs : [names [dict get $functions $output]]}]
+            foreach input $needed {
+                if {[list $input $output] ni $pairs} {
                     fail "$name: no arc from $input to $output"
-                }
-            }
-            if {$kind eq "state"} {
-                foreach input $inputs {
-                    if {![llength [lsearch -all -exact [lmap arc $arcs {list [dict get $arc related] [dict get $arc output]}] [list $input $output]]]} {
-                        fail "$name: no arc from $input to $output"
-                    }
                 }
             }
         }

@@ -6,10 +6,26 @@ layouts and extracted netlists, the characterisation of both corners with
 the Liberty files and Verilog models, the tcltest suite, then
 ``signoff run``.
 
-The step times below were taken on 2026-12-22 in a fresh clone of main at
-commit b5444dc, one make target after the other from an
-empty ``build/``, on all eight cores of this machine and restricted to two
-(``taskset -c 0,1``, where ``make check`` then runs ``make -j2``).
+A clean clone of main at commit 82bf8b1 (the fourteen cells of this
+release), run with ``bash .ci/run`` on 2026-12-22 with an empty HOME,
+``CI=true`` and restricted to two cores (``taskset -c 0,1``, where
+``make check`` runs ``make -j2``), took 22 min 31 s (43 min 34 s of CPU). It
+ended with 85 tests passed, 0 failed, and ``SIGNOFF OPEN``. Nearly all of
+it is the characterisation: the same build on seven cores took 7 min 13 s
+with 46 min 50 s of CPU (``make -j7 all`` in the working tree, at the same
+sources). ``signoff run`` took 20 s on eight cores, and the tcltest suite
+9 s.
+
+The characterisation grows with the side states. AOI22_X1 runs each of
+its four arcs in three side states, and NOR4_X1 needs the longer window of
+a rise through four PMOS in series. The 7 x 7 grid of every arc at both
+corners stays within the 60-minute budget on two cores with room for the
+routed block, whose time is still to be measured, and the macros, which
+take a small index.
+
+The step times below were taken earlier, at commit b5444dc with the eight
+template cells, one make target after the other from an empty ``build/``,
+on all eight cores and on two.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +50,5 @@ empty ``build/``, on all eight cores of this machine and restricted to two
      - not timed
      - 82.4 s
 
-The whole CI run on two cores ended with 65 tests passed, 0 failed, and
-``SIGNOFF OPEN``. The characterisation is bound by its longest jobs, the
-two arcs of INV_X1 and BUF_X2 at the slow corner, so more cores help it
-less than the job count suggests. The routed block and the macros are still
-to be timed, and they are the bulk of the 60-minute budget.
+At b5444dc the whole CI run on two cores ended with 65 tests passed, 0
+failed, and ``SIGNOFF OPEN``.

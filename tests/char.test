@@ -405,5 +405,9 @@ test char-9.20 {a hold run of a cell that holds nothing fails} -body {
     char::characterise_hold [char::describe INV_X1] typ_1p20V_25C [c2_netlist] [file join $scratch hold_inv]
 } -returnCodes error -match glob -result {*INV_X1 holds no state}
 
+test char-9.21 {a state-holding cell without an arc from B fails} -body {
+    c2_with arcs {{related A output Y sense positive_unate states {{B 0 IQ 1} {B 1 IQ 0}}}}
+} -returnCodes error -match glob -result {*no arc from B to Y}
+
 removeDirectory char_scratch
 cleanupTests
