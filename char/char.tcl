@@ -319,10 +319,7 @@ proc char::characterise_arc {description arcname corner netlist folder slews loa
     }
     set points [schedule $description $arc $corner $slews $loads]
     set log [ngspice $folder [arc_deck $description $arc $corner $netlist $points]]
-    set labels {}
-    for {set k 1} {$k <= [llength $points]} {incr k} {
-        lappend labels p$k
-    }
+    set labels [labels p [llength $points]]
     variable fields
     set found [measurements $log $labels $fields]
 
@@ -379,21 +376,28 @@ proc char::leakage_deck {description corner netlist} {
     }
     lappend lines ".option gmin=1e-15" .control "set num_threads=1"
 
-    # An input held high feeds gate leakage, so every source counts
     set k 0
     foreach state [side_states $inputs] {
         incr k
-        set terms [list "$vdd * i(v$power)"]
         dict for {pin value} $state {
             lappend lines "alter v$pin = [expr {$value ? $vdd : 0}]"
-            if {$value} {
-                lappend terms "$vdd * i(v$pin)"
-            }
         }
-        lappend lines op "let power = -([join $terms { + }])" "echo \"CHAR s$k power=\$&power\"" "destroy all"
+        lappend lines op "let power = [power_drawn $vdd $power $state]" "echo \"CHAR s$k power=\$&power\"" "destroy all"
     }
     lappend lines quit .endc .end
     join $lines \n
+}
+
+# The power that the supply and the inputs give at an operating point. An
+# input held high feeds gate leakage, so every source counts.
+proc char::power_drawn {vdd power levels} {
+    set terms [list "$vdd * i(v$power)"]
+    dict for {pin value} $levels {
+        if {$value} {
+            lappend terms "$vdd * i(v$pin)"
+        }
+    }
+    return "-([join $terms { + }])"
 }
 
 # A state-holding cell has two operating points where its inputs leave the
@@ -404,16 +408,12 @@ proc char::held_leakage_deck {description corner netlist entry} {
     set power [lindex [dict get $description supplies] 0]
     set output [lindex [dict get $description outputs] 0]
     set lines [list [header $description $corner $netlist]]
-    set terms [list "$vdd * i(v$power)"]
     dict for {pin value} [dict get $entry inputs] {
         lappend lines "v$pin $pin 0 [expr {$value ? $vdd : 0}]"
-        if {$value} {
-            lappend terms "$vdd * i(v$pin)"
-        }
     }
     lappend lines ".nodeset v($output)=[expr {[dict get $entry when $output] ? $vdd : 0}]" \
         ".option gmin=1e-15" .control "set num_threads=1" op \
-        "let power = -([join $terms { + }])" "let level = v($output)" \
+        "let power = [power_drawn $vdd $power [dict get $entry inputs]]" "let level = v($output)" \
         "echo \"CHAR s power=\$&power level=\$&level\"" quit .endc .end
     join $lines \n
 }
@@ -428,11 +428,10 @@ proc char::leakage_states {description} {
     }
     set entries {}
     foreach held [held_states $description] {
-        set state [dict get $held state]
-        set inputs [dict filter $state key {*}[dict get $description inputs]]
+        set inputs [dict get $held inputs]
         set when $inputs
         foreach output [dict get $description outputs] {
-            dict set when $output [evaluate [dict get $description function $output] $state]
+            dict set when $output [evaluate [dict get $description function $output] [dict get $held state]]
         }
         lappend entries [dict create inputs $inputs when $when]
     }
@@ -443,10 +442,7 @@ proc char::characterise_leakage {description corner netlist folder} {
     variable settled
     set entries [leakage_states $description]
     set states [lmap entry $entries {dict get $entry when}]
-    set labels {}
-    for {set k 1} {$k <= [llength $states]} {incr k} {
-        lappend labels s$k
-    }
+    set labels [labels s [llength $states]]
     if {[dict get $description kind] eq "state"} {
         set vdd [dict get [corner $corner] vdd]
         set output [lindex [dict get $description outputs] 0]
@@ -489,8 +485,7 @@ proc char::hold_steps {description} {
     set steps {}
     set value {}
     foreach held [held_states $description] {
-        set state [dict get $held state]
-        set inputs [dict filter $state key {*}[dict get $description inputs]]
+        set inputs [dict get $held inputs]
         if {[dict get $held preset] eq $inputs} continue
         foreach vector [list [dict get $held preset] $inputs] {
             set before [expr {$value eq {} ? 0 : $value}]
@@ -557,11 +552,7 @@ proc char::characterise_hold {description corner netlist folder} {
     }
     set steps [hold_steps $description]
     set log [ngspice $folder [hold_deck $description $corner $netlist $steps]]
-    set labels {}
-    for {set k 1} {$k <= [llength $steps]} {incr k} {
-        lappend labels h$k
-    }
-    set found [measurements $log $labels level]
+    set found [measurements $log [labels h [llength $steps]] level]
     set levels [hold_figures $steps $found [dict get [corner $corner] vdd]]
     dict create cell [dict get $description name] corner $corner arc hold \
         steps [lmap step $steps {state_text [dict get $step inputs]}] \

@@ -290,37 +290,40 @@ proc char::forcing {description node value related from} {
     set inputs [dict get $description inputs]
     foreach vector [side_states $inputs] {
         if {$related ne {} && [dict get $vector $related] != $from} continue
-        set kept [evaluate $rule [dict merge $vector [list $node 0]]]
-        set held [evaluate $rule [dict merge $vector [list $node 1]]]
-        if {$kept == $value && $held == $value} {
+        if {[next_levels $rule $node $vector] eq [list $value $value]} {
             return $vector
         }
     }
     fail "[dict get $description name]: no input levels with $related at $from set $node to $value"
 }
 
-# The stable states (inputs and internal node) and the levels that set each
-# one: the inputs themselves where they force the node, else the forcing
-# levels followed by a move to these inputs
+# The stable states (inputs and internal node), each with its input levels
+# and the levels that set it: the inputs themselves where they force the
+# node, else the forcing levels followed by a move to these inputs
 proc char::held_states {description} {
-    set next [dict get $description next]
-    set node [lindex [dict keys $next] 0]
-    set inputs [dict get $description inputs]
+    set node [lindex [dict keys [dict get $description next]] 0]
+    set rule [dict get $description next $node]
     set states {}
-    foreach vector [side_states $inputs] {
+    foreach vector [side_states [dict get $description inputs]] {
+        set levels [next_levels $rule $node $vector]
         foreach value {0 1} {
-            set state [dict merge $vector [list $node $value]]
-            if {[evaluate [dict get $next $node] $state] != $value} continue
-            set other [evaluate [dict get $next $node] [dict merge $vector [list $node [expr {!$value}]]]]
-            if {$other == $value} {
+            if {[lindex $levels $value] != $value} continue
+            if {$levels eq [list $value $value]} {
                 set preset $vector
             } else {
                 set preset [forcing $description $node $value {} {}]
             }
-            lappend states [dict create state $state preset $preset]
+            lappend states [dict create state [dict merge $vector [list $node $value]] \
+                inputs $vector preset $preset]
         }
     }
     return $states
+}
+
+# The next state of a node from the given input levels, with the node
+# first at 0 and then at 1
+proc char::next_levels {rule node vector} {
+    lmap value {0 1} {evaluate $rule [dict merge $vector [list $node $value]]}
 }
 
 # Every assignment of 0 and 1 to the pins, in counting order with the first pin highest
@@ -415,6 +418,15 @@ proc char::slowest {tables} {
 # LISTS
 proc char::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# Labels of a run's measurement lines: PREFIX1 to PREFIXcount
+proc char::labels {prefix count} {
+    set labels {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend labels $prefix$k
+    }
+    return $labels
 }
 
 proc char::transpose {rows} {

@@ -197,9 +197,7 @@ proc char::statetable_text {description} {
     set rows {}
     dict for {node rule} [dict get $description next] {
         foreach vector [side_states $inputs] {
-            set low [evaluate $rule [dict merge $vector [list $node 0]]]
-            set high [evaluate $rule [dict merge $vector [list $node 1]]]
-            switch -- $low$high {
+            switch -- [join [next_levels $rule $node $vector] {}] {
                 00 { set next L }
                 11 { set next H }
                 01 { set next N }
