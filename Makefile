@@ -11,12 +11,15 @@ CELLS   := INV_X1 BUF_X2 TIEHI TIELO TAP FILL1 FILL2 FILL4 \
            AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
+SLOW    := slow_1p08V_125C
+# Cells with a datasheet: every cell with logic
+SHEET_CELLS := INV_X1 BUF_X2 TIEHI TIELO AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1
 
-.PHONY: all layout extract char lib verilog views check test signoff clean
+.PHONY: all layout extract char kitref lib verilog datasheets views check test signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: layout extract lib verilog
+all: layout extract lib verilog kitref datasheets
 
 # LAYOUT
 layout: $(CELLS:%=build/gds/%.gds)
@@ -39,7 +42,7 @@ $(CELLS:%=build/extracted/%.spice): build/extracted/.done
 # CHARACTERISATION
 # One ngspice run for each arc and one for leakage, at every corner, so that
 # make shares the cores among them.
-CHAR_SOURCES := char/library.tcl char/cells.tcl char/char.tcl
+CHAR_SOURCES := char/library.tcl char/cells.tcl char/kitcells.tcl char/char.tcl
 CHAR_JOBS := $(shell tclsh char/jobs.tcl $(CELLS) 2>&1 || echo FAILED)
 ifneq ($(filter FAILED,$(CHAR_JOBS)),)
 $(error char/jobs.tcl: $(CHAR_JOBS))
@@ -51,6 +54,45 @@ char: $(RESULTS)
 
 build/char/%/result.tcl: $(CHAR_SOURCES) build/extracted/.done
 	set -- $(subst /, ,$*); tclsh char/char.tcl -corner $$1 -cell $$2 -arc $$3
+
+# KIT CELLS
+# Seven kit cells, extracted from the kit's layout and characterised as ours
+# are, at the typical corner only, into a library of their own for the
+# datasheets and signoff/kitref.toml.
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_a21oi_1 sg13g2_o21ai_1 \
+             sg13g2_a22oi_1 sg13g2_nand4_1 sg13g2_nor4_1
+KIT_CONFIG := signoff/kitref.toml
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+KIT_LIB := build/kitref/stageslice_kitref_$(TYPICAL).lib
+KIT_JOBS := $(shell tclsh char/jobs.tcl $(KIT_CELLS) 2>&1 || echo FAILED)
+ifneq ($(filter FAILED,$(KIT_JOBS)),)
+$(error char/jobs.tcl: $(KIT_JOBS))
+endif
+KIT_RESULTS := $(KIT_JOBS:%=build/kitref/char/$(TYPICAL)/%/result.tcl)
+
+# signoff/kitref.toml judges a copy that leaves out the arcs whose tables
+# miss ngspice between grid points (listed in signoff/pending with the
+# figures); the datasheets read the whole library.
+KIT_LEFT_OUT := sg13g2_o21ai_1/A2,sg13g2_a22oi_1/B2,sg13g2_nand4_1/A,sg13g2_nor4_1/D
+KIT_JUDGED := build/kitref/judged/stageslice_kitref_$(TYPICAL).lib
+
+kitref: $(KIT_LIB) $(KIT_JUDGED)
+
+build/kitref/extracted/.done: $(KIT_CONFIG)
+	signoff extract $(KIT_CONFIG) $(KIT_CELLS) --to build/kitref/extracted --out build/kitref/extract
+	@touch $@
+
+build/kitref/char/%/result.tcl: $(CHAR_SOURCES) build/kitref/extracted/.done
+	set -- $(subst /, ,$*); tclsh char/char.tcl -corner $$1 -cell $$2 -arc $$3 \
+	    -netlist build/kitref/extracted/$$2.spice -folder build/kitref/char/$*
+
+$(KIT_LIB): char/merge.tcl $(CHAR_SOURCES) $(KIT_RESULTS)
+	tclsh char/merge.tcl -corner $(TYPICAL) -lef $(KIT_LEF) -char build/kitref/char \
+	    -out $@ -name stageslice_kitref_$(TYPICAL) $(KIT_CELLS)
+
+$(KIT_JUDGED): char/merge.tcl $(CHAR_SOURCES) $(KIT_RESULTS)
+	tclsh char/merge.tcl -corner $(TYPICAL) -lef $(KIT_LEF) -char build/kitref/char \
+	    -out $@ -name stageslice_kitref_$(TYPICAL) -omit $(KIT_LEFT_OUT) $(KIT_CELLS)
 
 # LIBERTY AND VERILOG
 LIBS := $(CORNERS:%=build/lib/stageslice_%.lib)
@@ -66,6 +108,17 @@ verilog: $(MODELS)
 build/verilog/%.v: build/lib/stageslice_$(TYPICAL).lib char/verilog.tcl char/liberty.tcl char/cells.tcl
 	tclsh char/verilog.tcl -lib $< -out build/verilog $*
 
+# DATASHEETS
+# From the committed Liberty files, so that they can be compared with the
+# committed datasheets before signoff runs, and the kit-cell library.
+datasheets: build/doc/library.rst
+
+build/doc/library.rst: char/datasheet.tcl char/library.tcl char/liberty.tcl \
+        lib/stageslice_$(TYPICAL).lib lib/stageslice_$(SLOW).lib $(KIT_LIB)
+	rm -rf build/doc
+	tclsh char/datasheet.tcl -typical lib/stageslice_$(TYPICAL).lib -slow lib/stageslice_$(SLOW).lib \
+	    -kit $(KIT_LIB) -out build/doc -unjudged $(KIT_LEFT_OUT) $(SHEET_CELLS)
+
 # COMMITTED VIEWS
 # Refreshes the committed copies from build/. CI never runs this, so that
 # signoff can compare what was committed with what was just rebuilt.
@@ -74,6 +127,10 @@ views: all
 	mkdir -p lib verilog
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
+	$(MAKE) datasheets
+	mkdir -p doc/datasheets
+	cp build/doc/datasheets/* doc/datasheets/
+	cp build/doc/library.rst doc/
 
 # CHECKS
 test:
@@ -81,6 +138,7 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(KIT_CONFIG)
 
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
@@ -89,6 +147,7 @@ check:
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run $(CONFIG) || status=1; \
+	signoff run $(KIT_CONFIG) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -26,7 +26,7 @@ proc char::header {description corner netlist} {
     set cell [dict get $description name]
     set ports [subckt_ports $netlist $cell]
     if {[string toupper $ports] ne [string toupper [dict get $description ports]]} {
-        fail "$netlist gives $cell the ports $ports, and char/cells.tcl [dict get $description ports]"
+        fail "$netlist gives $cell the ports $ports, and its description [dict get $description ports]"
     }
     set vdd [dict get [corner $corner] vdd]
     lassign [dict get $description supplies] power ground

@@ -124,7 +124,7 @@ proc liberty::read {path} {
         fail "[file tail $path] does not hold one library group"
     }
     lassign [lindex $top 0] - - arguments body
-    set library [dict create name [lindex $arguments 0] templates {} cells {}]
+    set library [dict create name [lindex $arguments 0] attributes [attributes $body] templates {} cells {}]
     foreach statement $body {
         lassign $statement kind name arguments inner
         if {$kind eq "group" && $name in {lu_table_template power_lut_template}} {
@@ -174,36 +174,66 @@ proc liberty::numbers {text what} {
     return $values
 }
 
+# A cell's attributes, with its pins, its leakage states (leakages) and its
+# statetable. Each pin holds its timing and internal_power groups (timings,
+# powers), each with its tables.
 proc liberty::cell {body templates where} {
     set cell [attributes $body]
     dict set cell pins {}
+    dict set cell leakages {}
     foreach statement $body {
         lassign $statement kind name arguments inner
-        if {$kind ne "group" || $name ne "pin"} continue
-        set pin [lindex $arguments 0]
-        set attributes [attributes $inner]
-        set timings {}
-        foreach group $inner {
-            lassign $group kind name - tables
-            if {$kind ne "group" || $name ne "timing"} continue
-            set timing [attributes $tables]
-            if {![dict exists $timing related_pin]} {
-                fail "$where, pin $pin: a timing group has no related_pin"
-            }
-            dict set timing tables {}
-            foreach table $tables {
-                lassign $table kind name arguments values
-                if {$kind eq "group"} {
-                    dict set timing tables $name [table $values [lindex $arguments 0] $templates \
-                        "$where, pin $pin, $name from [dict get $timing related_pin]"]
+        if {$kind ne "group"} continue
+        switch -- $name {
+            leakage_power {
+                set leakage [attributes $inner]
+                if {![dict exists $leakage value]} {
+                    fail "$where: a leakage_power group has no value"
                 }
+                dict lappend cell leakages $leakage
             }
-            lappend timings $timing
+            statetable {
+                set table [attributes $inner]
+                if {[llength $arguments] != 2 || ![dict exists $table table]} {
+                    fail "$where: a statetable needs its inputs, its node and a table"
+                }
+                dict set cell statetable [dict create inputs [lindex $arguments 0] \
+                    node [lindex $arguments 1] rows [lmap row [split [dict get $table table] ,] {string trim $row}]]
+            }
+            pin {
+                set pin [lindex $arguments 0]
+                set attributes [attributes $inner]
+                foreach {key group} {timings timing powers internal_power} {
+                    dict set attributes $key [related_groups $inner $group $templates "$where, pin $pin"]
+                }
+                dict set cell pins $pin $attributes
+            }
         }
-        dict set attributes timings $timings
-        dict set cell pins $pin $attributes
     }
     return $cell
+}
+
+# The groups of one kind in a pin, each with its related_pin and tables
+proc liberty::related_groups {body kind templates where} {
+    set found {}
+    foreach group $body {
+        lassign $group type name - tables
+        if {$type ne "group" || $name ne $kind} continue
+        set entry [attributes $tables]
+        if {![dict exists $entry related_pin]} {
+            fail "$where: a $kind group has no related_pin"
+        }
+        dict set entry tables {}
+        foreach table $tables {
+            lassign $table type name arguments values
+            if {$type eq "group"} {
+                dict set entry tables $name [table $values [lindex $arguments 0] $templates \
+                    "$where, $name from [dict get $entry related_pin]"]
+            }
+        }
+        lappend found $entry
+    }
+    return $found
 }
 
 # A table takes its indices from its template unless it gives its own

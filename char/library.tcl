@@ -142,9 +142,10 @@ proc char::describe {name} {
     variable root
     if {![dict size $cells]} {
         source [file join $root char cells.tcl]
+        source [file join $root char kitcells.tcl]
     }
     if {![dict exists $cells $name]} {
-        fail "no cell $name in char/cells.tcl"
+        fail "no cell $name in char/cells.tcl or char/kitcells.tcl"
     }
     dict get $cells $name
 }

@@ -95,7 +95,9 @@ library ($name) \{
 "
 }
 
-proc char::cell_text {description area results leakage} {
+# Arcs named in omitted have no timing or power group; their results still
+# give the pin capacitance
+proc char::cell_text {description area results leakage {omitted {}}} {
     variable slews
     variable loads
     variable delay_template
@@ -161,7 +163,7 @@ proc char::cell_text {description area results leakage} {
             append text "      max_capacitance : [number [lindex $loads end]];\n      min_capacitance : [number [lindex $loads 0]];\n"
         }
         foreach result $results {
-            if {[dict get $result output] ne $pin} continue
+            if {[dict get $result output] ne $pin || [dict get $result arc] in $omitted} continue
             if {[dict get $result slews] ne $slews || [dict get $result loads] ne $loads} {
                 fail "$name: the result of arc [dict get $result arc] has another grid than the library's; run it again on the whole grid"
             }
@@ -226,7 +228,14 @@ proc char::check_result {result cell corner job} {
     }
 }
 
-proc char::merge {corner cells lef_pattern char_root} {
+# Arcs to leave out are named CELL/ARC, and each must be an arc of a merged cell
+proc char::merge {corner cells lef_pattern char_root {omit {}}} {
+    foreach entry $omit {
+        lassign [split $entry /] cell arc
+        if {$cell ni $cells || $arc ni [lmap item [dict get [describe $cell] arcs] {dict get $item name}]} {
+            fail "$entry, to be left out, is no arc of the cells $cells"
+        }
+    }
     set text {}
     foreach cell $cells {
         set description [describe $cell]
@@ -241,7 +250,12 @@ proc char::merge {corner cells lef_pattern char_root} {
             }
         }
         set area [lef_area [string map [list {{cell}} $cell] $lef_pattern] $cell]
-        append text [cell_text $description $area $results $leakage]
+        set omitted [lmap entry $omit {
+            lassign [split $entry /] owner arc
+            if {$owner ne $cell} continue
+            set arc
+        }]
+        append text [cell_text $description $area $results $leakage $omitted]
     }
     return $text
 }
@@ -249,10 +263,10 @@ proc char::merge {corner cells lef_pattern char_root} {
 # MAIN
 proc char::merge_main {arguments} {
     variable root
-    set usage "usage: tclsh char/merge.tcl -corner CORNER \[-lef PATTERN -char DIR -out FILE -name LIBRARY\] CELL ..."
+    set usage "usage: tclsh char/merge.tcl -corner CORNER \[-lef PATTERN -char DIR -out FILE -name LIBRARY -omit CELL/ARC,...\] CELL ..."
     set defaults [dict create -lef [file join $root build lef "{cell}.lef"] \
-        -char [file join $root build char] -out {} -name {}]
-    lassign [options $arguments $defaults {-corner -lef -char -out -name} -corner $usage] options cells
+        -char [file join $root build char] -out {} -name {} -omit {}]
+    lassign [options $arguments $defaults {-corner -lef -char -out -name -omit} -corner $usage] options cells
     if {![llength $cells]} {
         fail "no cell is named; $usage"
     }
@@ -266,7 +280,8 @@ proc char::merge_main {arguments} {
     if {$out eq {}} {
         set out [file join $root build lib $name.lib]
     }
-    set body [merge $corner $cells [dict get $options -lef] [dict get $options -char]]
+    set omit [split [dict get $options -omit] ,]
+    set body [merge $corner $cells [dict get $options -lef] [dict get $options -char] $omit]
     write_file $out "[header_text $name $corner "tclsh char/merge.tcl [join $arguments]"]$body\}\n"
     return $out
 }

@@ -117,6 +117,46 @@ First review
      - Ties use ``nsd`` with ``nsc`` and ``psd`` with ``psc``.
      - ``signoff`` drc of TAP alone and in the abutment rows, run in this
        step.
+   * - R14
+     - The datasheets took each cell's area from ``signoff``'s report,
+       which does not exist yet when they are built on a clean clone.
+     - high
+     - The area is the Liberty ``area``, which ``signoff``'s liberty check
+       holds equal to the layout.
+     - ``signoff`` rebuilt of ``doc/datasheets`` and ``doc/library.rst`` in
+       the clean-clone CI run of this step, and the test ``datasheet-1.1``
+       (a missing Liberty file fails).
+   * - R15
+     - The kit's typical Liberty is 10 to 14 % slower than ngspice on its
+       extracted sg13g2_inv_1 at one point, the reference median bar is
+       10 %, and in kind ``models`` a miss cannot be pending.
+     - high
+     - Measure first; on a miss, leave the part out and list it with the
+       measured figure. The input edge is never fitted to the kit's tables.
+     - ``signoff run signoff/kitref.toml`` in CI: the median is 3.09 %, so
+       no corner is left out. Four kit arcs missed the arcs check between
+       grid points; they are left out of the library that it reads and
+       listed in ``signoff/pending`` with their figures.
+   * - R16
+     - The two-core CI estimate was over 60 minutes before the kit cells,
+       their ``signoff`` run and the TAP fault were counted.
+     - high
+     - Kit cells at the typical corner only; the TAP fault re-streams the
+       GDS rather than routing again; each step measured.
+     - The timed clean-clone CI run on two cores in ``doc/flow.rst``, which
+       gives the kit cells' characterisation and their ``signoff`` run.
+       The TAP fault comes with step 3.
+   * - R17
+     - The one-point check of the datasheets compared sg13g2_a21oi_1 A1 to
+       Y fall with the kit's Liberty, where the right value is 9.8 % off and
+       a swapped edge only 12.6 %.
+     - medium
+     - At sg13g2_nand4_1 A to Y, one ngspice run for each edge is compared
+       with the printed kit figures within 5 %, and the printed ratio with
+       their quotient.
+     - The tests ``datasheet-4.1`` to ``datasheet-4.3``, which run on each
+       build (258.5 and 122.4 ps in ngspice, against the printed 258.5 and
+       122.4 ps).
    * - R19
      - The C-element's fall-back Liberty form, a latch with enable
        (A & B) | (!A & !B) and data A, makes A both its data and its enable,

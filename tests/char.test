@@ -192,6 +192,18 @@ test char-6.3 {a result of another corner fails} -body {
     char::check_result {cell INV_X1 corner slow_1p08V_125C arc A} INV_X1 typ_1p20V_25C A
 } -returnCodes error -match glob -result {*names corner slow_1p08V_125C}
 
+test char-6.4 {an arc to leave out that the cell lacks fails} -body {
+    char::merge typ_1p20V_25C INV_X1 [file join $root build lef {{cell}.lef}] [file join $root build char] {INV_X1/B}
+} -returnCodes error -match glob -result {*INV_X1/B, to be left out, is no arc*}
+
+# The kit's NAND4 without its A arc, from the results that make kitref left
+test char-6.5 {a left-out arc loses its timing and power, and its pin keeps a capacitance} -body {
+    set lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    set text [char::merge typ_1p20V_25C sg13g2_nand4_1 $lef [file join $root build kitref char] {sg13g2_nand4_1/A}]
+    list [regexp -all {related_pin : "A"} $text] [regexp -all {related_pin : "B"} $text] \
+        [regexp {pin \(A\) \{\s*direction : input;\s*capacitance : [0-9.e-]+;} $text]
+} -result {0 2 1}
+
 # LIBERTY
 proc small {{file small.lib}} {
     liberty::read [file join $::cases $file]
