@@ -185,7 +185,7 @@ proc char::ps {value} { format %.1f $value }
 proc char::ratio {mine theirs} { format %.2f [expr {$mine / $theirs}] }
 
 # A simple table of reStructuredText; a first column may not be empty
-proc char::list_table {header rows} {
+proc char::simple_table {header rows} {
     set all [linsert $rows 0 $header]
     set widths {}
     for {set column 0} {$column < [llength $header]} {incr column} {
@@ -266,15 +266,16 @@ proc char::datasheet_text {name libraries kit unjudged command} {
     append text "Function: ``[join $functions {``, ``}]``"
     if {[dict exists $cell statetable]} {
         set table [dict get $cell statetable]
-        append text ", where the internal node [dict get $table node] follows the inputs when they agree and holds when they differ"
+        append text ", where [dict get $table node] is an internal node that a statetable sets; \"holds\" in the table below marks\
+the inputs that leave it at its level"
     }
-    append text ". Area: [format %.4g $area] \u00b5m\u00b2 (the Liberty ``area``).\n\n"
+    append text ". Area: [format %.4g $area] um\\ :sup:`2` (the Liberty ``area``).\n\n"
 
     # Function
     append text [title Function -]
     set inputs [pins_of $cell input]
     set outputs [pins_of $cell output]
-    append text [list_table [concat $inputs $outputs] [truth_rows $cell $name]] \n
+    append text [simple_table [concat $inputs $outputs] [truth_rows $cell $name]] \n
 
     # Pins
     append text [title Pins -]
@@ -294,7 +295,7 @@ proc char::datasheet_text {name libraries kit unjudged command} {
         }
         lappend rows $row
     }
-    append text [list_table [concat pin direction [lmap corner $corners {string cat "capacitance (fF), " $corner}]] $rows] \n
+    append text [simple_table [concat pin direction [lmap corner $corners {string cat "capacitance (fF), " $corner}]] $rows] \n
 
     # Timing and energy
     append text [title "Delay, slew and energy" -]
@@ -304,7 +305,7 @@ proc char::datasheet_text {name libraries kit unjudged command} {
         append text "At an input slew of [format %g [expr {1000 * $sheet_slew}]] ps and a load of [format %g [expr {1000 * $sheet_load}]] fF,\
 from the Liberty tables at that grid point. Delay is from 50 % of the input to 50 % of the output;\
 slew is the output's 20 to 80 % time; energy is the internal energy of one output edge (``rise_power``\
-and ``fall_power``), which leaves out the load's CV\u00b2.\n\n"
+and ``fall_power``), which leaves out the load's CV\\ :sup:`2`.\n\n"
         set rows {}
         foreach corner $corners corner_arcs $arcs {
             foreach arc $corner_arcs {
@@ -314,7 +315,7 @@ and ``fall_power``), which leaves out the load's CV\u00b2.\n\n"
                 }
             }
         }
-        append text [list_table {arc edge corner {delay (ps)} {slew (ps)} {energy (fJ)}} $rows] \n
+        append text [simple_table {arc edge corner {delay (ps)} {slew (ps)} {energy (fJ)}} $rows] \n
     }
 
     # Leakage
@@ -330,7 +331,7 @@ and ``fall_power``), which leaves out the load's CV\u00b2.\n\n"
         }
         lappend rows $row
     }
-    append text [list_table {corner {mean (pW)} {states (pW)}} $rows] \n
+    append text [simple_table {corner {mean (pW)} {states (pW)}} $rows] \n
 
     # Beside the kit
     if {[dict exists $like $name]} {
@@ -343,7 +344,7 @@ and ``fall_power``), which leaves out the load's CV\u00b2.\n\n"
         append text "The kit's $kitname, extracted from the kit's layout and characterised by char/ at the same\
 points as $name, at [dict get $kit corner]. Ratios are $name over $kitname. The kit cell's area\
 is its Liberty ``area``, which is its LEF size.\n\n"
-        set rows [list [list area \u00b5m\u00b2 [format %.4g $area] [format %.4g $kitarea] [ratio $area $kitarea] {}]]
+        set rows [list [list area "um\\ :sup:`2`" [format %.4g $area] [format %.4g $kitarea] [ratio $area $kitarea] {}]]
         set missing {}
         foreach arc [lindex $arcs 0] {
             set kitarc [like_arc $arc $kitarcs $pins $name $kitname]
@@ -362,7 +363,7 @@ is its Liberty ``area``, which is its LEF size.\n\n"
                     [ratio $mine $theirs] [ratio [expr {$area * $mine}] [expr {$kitarea * $theirs}]]]
             }
         }
-        append text [list_table [list quantity unit $name $kitname ratio "area times delay ratio"] $rows] \n
+        append text [simple_table [list quantity unit $name $kitname ratio "area times delay ratio"] $rows] \n
         if {[llength $missing]} {
             append text "signoff does not judge the kit cell's tables of the arcs from [join $missing {, }]: they miss ngspice\
 by more than 5 % between grid points and are left out of the library that it reads.\n\n"
@@ -550,11 +551,11 @@ of the library that signoff reads and neither check judges them; signoff/pending
         }
         lappend rows $row
     }
-    set header [list cell "area (\u00b5m\u00b2)" "slowest arc"]
+    set header [list cell "area (um\\ :sup:`2`)" "slowest arc"]
     foreach corner $corners { lappend header "delay (ps), $corner" }
     foreach corner $corners { lappend header "leakage (pW), $corner" }
     lappend header "kit cell" "area ratio" "delay ratio" "area times delay ratio"
-    append text [list_table $header $rows]
+    append text [simple_table $header $rows]
 }
 
 # MAIN

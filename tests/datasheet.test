@@ -66,9 +66,9 @@ test datasheet-2.1 {the kit comparison gives the hand ratios, rise then fall} -b
     set text [text_of [file join [sheets INV_X1] datasheets INV_X1.rst]]
     list [row $text area] [row $text {A to Y, output rise}] [row $text {A to Y, output fall}]
 } -result [list \
-    [list {area                 µm²         4.234   5.443         0.78}] \
-    [list {A to Y, output rise  delay (ps)  120.0   130.0         0.92   0.72}] \
-    [list {A to Y, output fall  delay (ps)  100.0   110.0         0.91   0.71}]]
+    [list {area                 um\ :sup:`2`  4.234   5.443         0.78}] \
+    [list {A to Y, output rise  delay (ps)    120.0   130.0         0.92   0.72}] \
+    [list {A to Y, output fall  delay (ps)    100.0   110.0         0.91   0.71}]]
 
 test datasheet-2.2 {delay, slew and energy come from each corner's tables} -body {
     set text [text_of [file join [sheets INV_X1] datasheets INV_X1.rst]]
