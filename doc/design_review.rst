@@ -143,9 +143,10 @@ First review
      - high
      - Kit cells at the typical corner only; the TAP fault re-streams the
        GDS rather than routing again; each step measured.
-     - The timed clean-clone CI run on two cores in ``doc/flow.rst``, which
-       gives the kit cells' characterisation and their ``signoff`` run.
-       The TAP fault comes with step 3.
+     - The timed clean-clone CI runs on two cores in ``doc/flow.rst``: the
+       whole CI of commit 35d1a7d in 20 min 26 s, the kit cells in 6 min
+       4 s and their ``signoff`` run in 7.6 s. The TAP fault comes with
+       step 3.
    * - R17
      - The one-point check of the datasheets compared sg13g2_a21oi_1 A1 to
        Y fall with the kit's Liberty, where the right value is 9.8 % off and

@@ -3,25 +3,70 @@ Build and CI times
 
 CI runs ``.ci/run`` in a fresh clone, which calls ``make check``: the
 layouts and extracted netlists, the characterisation of both corners with
-the Liberty files and Verilog models, the tcltest suite, then
-``signoff run``.
+the Liberty files and Verilog models, the seven kit cells and their
+Liberty, the datasheets, the tcltest suite, then ``signoff run`` on
+``signoff/stageslice.toml`` and on ``signoff/kitref.toml``.
 
-A clean clone of main at commit 82bf8b1 (the fourteen cells of this
-release), run with ``bash .ci/run`` on 2026-12-22 with an empty HOME,
-``CI=true`` and restricted to two cores (``taskset -c 0,1``, where
-``make check`` runs ``make -j2``), took 22 min 31 s (43 min 34 s of CPU). It
-ended with 85 tests passed, 0 failed, and ``SIGNOFF OPEN``. Nearly all of
-it is the characterisation: the same build on seven cores took 7 min 13 s
-with 46 min 50 s of CPU (``make -j7 all`` in the working tree, at the same
-sources). ``signoff run`` took 20 s on eight cores, and the tcltest suite
-9 s.
+A clean clone of main at commit 35d1a7d (the fourteen cells, the kit
+cells and the datasheets), run with ``bash .ci/run`` on 2026-12-22 with an
+empty HOME, ``CI=true`` and restricted to two cores (``taskset -c 0,1``,
+where ``make check`` runs ``make -j2``), took 20 min 26 s (38 min 45 s of
+CPU). It ended with 108 tests passed, 0 failed, ``SIGNOFF OPEN`` for the
+library and ``SIGNOFF PASS`` for the kit cells. The run of the commit
+before it, f1ea6b6, took 19 min 50 s and failed: its datasheets held two
+non-ASCII characters, which a clean environment wrote in another encoding.
+Both are shorter than the 22 min 31 s of commit 82bf8b1 below, which did
+less work, so the machine's load moves such a time by a few minutes; it
+is well within the 60-minute budget either way.
+
+Kit cells
+---------
+
+The kit cells were timed alone in the clean clone of commit f1ea6b6 after
+its CI run, on two cores (``taskset -c 0,1``), with an empty HOME, from an
+empty ``build/kitref``. The architecture's estimates are beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 2 cores, measured
+     - 2 cores, estimate
+   * - kit cells: extraction, characterisation at the typical corner, both
+       kit-cell Liberty files (``make -j2 kitref``)
+     - 6 min 4 s (11 min 34 s of CPU)
+     - 4 min
+   * - ``signoff run signoff/kitref.toml``
+     - 7.6 s
+     - 2 min
+
+The kit cells take longer than the estimate because sg13g2_a22oi_1 has
+four arcs in three side states and sg13g2_nor4_1 the long window of four
+PMOS in series, as our own AOI22_X1 and NOR4_X1 do. The ``signoff`` run
+is short because its arcs check simulates a few points of each table. The
+datasheets are made in about a second.
+
+Earlier figures
+---------------
+
+A clean clone of main at commit 82bf8b1 (the fourteen cells, before the
+kit cells), run with ``bash .ci/run`` on 2026-12-22 with an empty HOME,
+``CI=true`` and restricted to two cores, took 22 min 31 s (43 min 34 s of
+CPU). Nearly all of it is the characterisation: the same build on seven
+cores took 7 min 13 s with 46 min 50 s of CPU (``make -j7 all`` in the
+working tree, at the same sources). ``signoff run`` took 20 s on eight
+cores, and the tcltest suite 9 s.
 
 The characterisation grows with the side states. AOI22_X1 runs each of
 its four arcs in three side states, and NOR4_X1 needs the longer window of
 a rise through four PMOS in series. The 7 x 7 grid of every arc at both
-corners stays within the 60-minute budget on two cores with room for the
-routed block, whose time is still to be measured, and the macros, which
-take a small index.
+corners and the kit cells stay within the 60-minute budget on two cores
+with room for the routed block, whose time is still to be measured, and
+the macros, which take a small index. The architecture's two-core
+estimate for all steps is 70 minutes. The steps built so far (layouts,
+characterisation, kit cells, tests and both ``signoff`` runs, which hold
+no Monte Carlo bench yet) took 20 min 26 s together, where the estimates
+of all but the library's ``signoff`` run add up to 19 minutes.
 
 The step times below were taken earlier, at commit b5444dc with the eight
 template cells, one make target after the other from an empty ``build/``,
