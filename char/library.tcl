@@ -16,6 +16,7 @@ namespace eval char {
     variable thresholds {input 50 output 50 lower 20 upper 80}      ;# percent of swing
 
     variable cells [dict create]
+    variable likes [dict create]   ;# our cell: its like kit cell and our pins with the kit's
     variable kinds {logic tie tap fill state}
     variable keys {ports inputs outputs supplies kind function next arcs verilog footprint window}
 }
@@ -137,17 +138,79 @@ proc char::cell {name body} {
     dict set cells $name $description
 }
 
-proc char::describe {name} {
+proc char::load_cells {} {
     variable cells
     variable root
     if {![dict size $cells]} {
         source [file join $root char cells.tcl]
         source [file join $root char kitcells.tcl]
     }
+}
+
+proc char::describe {name} {
+    variable cells
+    load_cells
     if {![dict exists $cells $name]} {
         fail "no cell $name in char/cells.tcl or char/kitcells.tcl"
     }
     dict get $cells $name
+}
+
+# KIT CELLS LIKE OURS
+# Describes a kit cell as the like of one of ours: the same function and
+# arcs, with the kit's pin names (pins maps each of ours to the kit's) and
+# the port order of its netlist.
+proc char::like {ours kit pins ports} {
+    variable likes
+    set mine [describe $ours]
+    if {[dict get $mine kind] ne "logic"} {
+        fail "$kit: only a logic cell has a like kit cell, and $ours is [dict get $mine kind]"
+    }
+    foreach pin [concat [dict get $mine inputs] [dict get $mine outputs]] {
+        if {![dict exists $pins $pin]} {
+            fail "$kit: no kit pin stands for $pin of $ours"
+        }
+    }
+    set functions [dict create]
+    dict for {output function} [dict get $mine function] {
+        dict set functions [dict get $pins $output] [rename_pins $function $pins]
+    }
+    set arcs [lmap arc [dict get $mine arcs] {
+        if {[dict get $arc when] ne {}} {
+            fail "$kit: the arc [dict get $arc name] of $ours has a when, which is not renamed"
+        }
+        dict create related [dict get $pins [dict get $arc related]] \
+            output [dict get $pins [dict get $arc output]] sense [dict get $arc sense] \
+            states [lmap state [dict get $arc states] {
+                dict map {pin level} $state {
+                    set pin [dict get $pins $pin]
+                    set level
+                }
+            }]
+    }]
+    cell $kit [dict create ports $ports kind logic \
+        inputs [lmap pin [dict get $mine inputs] {dict get $pins $pin}] \
+        outputs [lmap pin [dict get $mine outputs] {dict get $pins $pin}] \
+        function $functions window [dict get $mine window] arcs $arcs]
+    dict set likes $ours [dict create cell $kit pins $pins]
+}
+
+# The kit cell like one of ours, as a dict of cell and pins; empty where
+# the kit has none
+proc char::like_of {ours} {
+    variable likes
+    load_cells
+    if {![dict exists $likes $ours]} {
+        return {}
+    }
+    dict get $likes $ours
+}
+
+# A function with its pin names mapped
+proc char::rename_pins {function pins} {
+    join [lmap token [tokens $function] {
+        expr {[dict exists $pins $token] ? [dict get $pins $token] : $token}
+    }] {}
 }
 
 # Arcs are checked against the function: each listed side state must make the

@@ -58,7 +58,8 @@ Make runs the jobs in parallel, so ``make -j`` shares the cores among them.
    * - ``char/jobs.tcl``
      - the list of jobs, for make
    * - ``char/kitcells.tcl``
-     - descriptions of the seven kit cells set beside ours
+     - the seven kit cells set beside ours, each described as the like of
+       one of ours by a map of its pins and its port order
    * - ``char/datasheet.tcl``
      - the datasheets, their plots and ``doc/library.rst``, from the
        committed Liberty files and the kit-cell Liberty

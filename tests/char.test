@@ -179,6 +179,25 @@ test char-5.4 {an unknown corner fails} -body {
     char::corner nokit_typ
 } -returnCodes error -match glob -result {*no corner nokit_typ*}
 
+# KIT CELLS LIKE OURS
+test char-5.5 {a kit cell takes our function and side states with its own pin names} -body {
+    set kit [char::describe sg13g2_a21oi_1]
+    list [dict get $kit function Y] [lmap arc [dict get $kit arcs] {dict get $arc name}] \
+        [dict get [lindex [dict get $kit arcs] 2] states]
+} -result [list {!((A1&A2)|B1)} {A1 A2 B1} {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}]
+
+test char-5.6 {a like kit cell with one of our pins unmapped fails} -body {
+    char::like AOI21_X1 nokit_a21oi {A1 A1 A2 A2 Y Y} {Y A1 A2 B1 VDD VSS}
+} -returnCodes error -match glob -result {*no kit pin stands for B of AOI21_X1}
+
+test char-5.7 {a state-holding cell has no like kit cell} -body {
+    char::like C2_X1 nokit_c2 {A A B B Y Y} {Y A B VDD VSS}
+} -returnCodes error -match glob -result {*only a logic cell has a like kit cell*}
+
+test char-5.8 {a cell of ours without a kit like has none} -body {
+    list [char::like_of C2_X1] [dict get [char::like_of AOI21_X1] cell]
+} -result {{} sg13g2_a21oi_1}
+
 # RESULTS
 test char-6.1 {a missing result fails the merge} -body {
     char::merge typ_1p20V_25C INV_X1 [file join $root build lef {{cell}.lef}] [file join $scratch none]
