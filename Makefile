@@ -15,11 +15,11 @@ SLOW    := slow_1p08V_125C
 # Cells with a datasheet: every cell with logic
 SHEET_CELLS := INV_X1 BUF_X2 TIEHI TIELO AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1
 
-.PHONY: all layout extract char kitref lib verilog datasheets views check test signoff clean
+.PHONY: all layout extract char kitref lib verilog datasheets block restream views check test signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: layout extract lib verilog kitref datasheets
+all: layout extract lib verilog kitref datasheets block
 
 # LAYOUT
 layout: $(CELLS:%=build/gds/%.gds)
@@ -118,6 +118,48 @@ build/doc/library.rst: char/datasheet.tcl char/library.tcl char/liberty.tcl \
 	rm -rf build/doc
 	tclsh char/datasheet.tcl -typical lib/stageslice_$(TYPICAL).lib -slow lib/stageslice_$(SLOW).lib \
 	    -kit $(KIT_LIB) -out build/doc -unjudged $(KIT_LEFT_OUT) $(SHEET_CELLS)
+
+# ROUTED BLOCK
+# OpenROAD places and routes the block on the cells' LEF, KLayout merges
+# its DEF with the cells' GDS, and OpenSTA and ngspice time its worst path
+# at both corners.
+BLOCK := build/block
+BLOCK_FLOW := $(BLOCK)/6_final.odb $(BLOCK)/6_final.def $(BLOCK)/6_final.v $(BLOCK)/6_final.spef
+PYTHON := $(or $(PYTHON_EXE),python3)
+
+block: $(BLOCK)/6_final.gds $(BLOCK)/figures.txt $(CORNERS:%=$(BLOCK)/timing_%.rpt) \
+        $(CORNERS:%=$(BLOCK)/path_%.txt)
+
+$(BLOCK_FLOW) &: block/flow.tcl block/divisor_select16.v tech/template.tcl lef/stageslice_site.lef \
+        $(CELLS:%=build/lef/%.lef)
+	@mkdir -p $(BLOCK)
+	openroad -exit -no_init -threads 1 -log $(BLOCK)/flow.log block/flow.tcl > /dev/null \
+	    || (tail -20 $(BLOCK)/flow.log; false)
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.def block/stream.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) block/stream.py $(BLOCK)/6_final.def $@
+
+# The routed DEF merged again with the cells as now drawn, without routing
+# again; the TAP fault's build
+restream: $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) block/stream.py $(BLOCK)/6_final.def $(BLOCK)/6_final.gds
+
+$(BLOCK)/figures.txt: block/figures.tcl $(BLOCK)/6_final.odb
+	openroad -exit -no_init -threads 1 -log $(BLOCK)/figures.log block/figures.tcl > /dev/null \
+	    || (tail -20 $(BLOCK)/figures.log; false)
+
+# OpenSTA exits 0 after a warning, and a net of the SPEF that it cannot
+# place is only a warning
+$(BLOCK)/timing_%.rpt: block/timing.tcl block/divisor_select16.sdc build/lib/stageslice_%.lib \
+        $(BLOCK)/6_final.v $(BLOCK)/6_final.spef
+	CORNER=$* sta -exit -no_init block/timing.tcl > $@.part 2>&1 || (cat $@.part; false)
+	@if grep -q '^Warning' $@.part; then grep '^Warning' $@.part; false; fi
+	@mv $@.part $@
+
+$(BLOCK)/path_%.txt: block/path.tcl block/netlist.tcl char/char.tcl char/library.tcl char/liberty.tcl \
+        lib/stageslice_$(TYPICAL).lib $(BLOCK)/timing_%.rpt $(BLOCK)/6_final.spef \
+        block/divisor_select16.sdc build/extracted/.done
+	tclsh block/path.tcl -corner $* > /dev/null
 
 # COMMITTED VIEWS
 # Refreshes the committed copies from build/. CI never runs this, so that

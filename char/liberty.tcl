@@ -17,6 +17,11 @@ proc liberty::tokens {text} {
     regexp -all -inline {"[^"\n]*"|[A-Za-z0-9_.+\-!&|*^']+|[(){}:;,]|\S} $text
 }
 
+# A quoted string or a word, which may stand in a value
+proc liberty::value_token {token} {
+    regexp {^"[^"\n]*"$|^[A-Za-z0-9_.+\-!&|*^']+$} $token
+}
+
 # PARSER
 # A statement is {attribute NAME VALUE}, {complex NAME ARGS} or
 # {group NAME ARGS BODY}, with quotes taken off every value.
@@ -63,7 +68,7 @@ proc liberty::statements {tokens atName where} {
                 incr at
                 set value {}
                 while {$at < [llength $tokens] && [lindex $tokens $at] ne ";"} {
-                    if {[regexp {^[(){}:,]$} [lindex $tokens $at]]} {
+                    if {![value_token [lindex $tokens $at]]} {
                         expect $tokens $at ";" $where
                     }
                     lappend value [word [lindex $tokens $at]]
@@ -82,7 +87,7 @@ proc liberty::statements {tokens atName where} {
                 while {$at < [llength $tokens] && [lindex $tokens $at] ne ")"} {
                     set token [lindex $tokens $at]
                     if {$token ne ","} {
-                        if {[regexp {^[(){}:;]$} $token]} {
+                        if {![value_token $token]} {
                             expect $tokens $at ")" $where
                         }
                         lappend arguments [word $token]
@@ -124,7 +129,7 @@ proc liberty::read {path} {
         fail "[file tail $path] does not hold one library group"
     }
     lassign [lindex $top 0] - - arguments body
-    set library [dict create name [lindex $arguments 0] attributes [attributes $body] templates {} cells {}]
+    set library [dict create name [lindex $arguments 0] attributes [attributes $body [file tail $path]] templates {} cells {}]
     foreach statement $body {
         lassign $statement kind name arguments inner
         if {$kind eq "group" && $name in {lu_table_template power_lut_template}} {
@@ -141,10 +146,13 @@ proc liberty::read {path} {
     return $library
 }
 
-proc liberty::attributes {body} {
+proc liberty::attributes {body {where {}}} {
     set found [dict create]
     foreach statement $body {
         if {[lindex $statement 0] eq "attribute"} {
+            if {[dict exists $found [lindex $statement 1]]} {
+                fail "$where: [lindex $statement 1] is given twice in one group"
+            }
             dict set found [lindex $statement 1] [lindex $statement 2]
         }
     }
@@ -178,7 +186,7 @@ proc liberty::numbers {text what} {
 # statetable. Each pin holds its timing and internal_power groups (timings,
 # powers), each with its tables.
 proc liberty::cell {body templates where} {
-    set cell [attributes $body]
+    set cell [attributes $body $where]
     dict set cell pins {}
     dict set cell leakages {}
     foreach statement $body {
@@ -201,8 +209,11 @@ proc liberty::cell {body templates where} {
                     node [lindex $arguments 1] rows [lmap row [split [dict get $table table] ,] {string trim $row}]]
             }
             pin {
+                if {[llength $arguments] != 1} {
+                    fail "$where: a pin group names [llength $arguments] pins, and one is read"
+                }
                 set pin [lindex $arguments 0]
-                set attributes [attributes $inner]
+                set attributes [attributes $inner "$where, pin $pin"]
                 foreach {key group} {timings timing powers internal_power} {
                     dict set attributes $key [related_groups $inner $group $templates "$where, pin $pin"]
                 }

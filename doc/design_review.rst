@@ -100,7 +100,8 @@ First review
        with ties 70 um apart (LU.a).
      - medium
      - Tapcell distance 18 um.
-     - Not yet run. Step 3, with an odd number of rows.
+     - ``signoff`` drc of the routed block, 11 rows, in every run: LU.a
+       and LU.b pass (``doc/block.rst``).
    * - R12
      - Magic 8.3.629 saves the pSD mask hint as an empty string, so a cell
        judged from its .mag loses the band.
@@ -158,6 +159,18 @@ First review
      - The tests ``datasheet-4.1`` to ``datasheet-4.3``, which run on each
        build (258.5 and 122.4 ps in ngspice, against the printed 258.5 and
        122.4 ps).
+   * - R18
+     - The routed check needs every row cell in the block, and CSA_SUM_X1
+       and CSA_CARRY_X1 have no layout until step 4. Removing the whole
+       routed row at step 3 makes the run fail, and a TAP fault against
+       the whole check has no passing item to turn.
+     - medium
+     - The row is narrowed to the items of the two dynamic cells. The DRC
+       and LVS items must pass, and the TAP fault names the LVS item.
+     - ``signoff run signoff/stageslice.toml --only routed -v``: 16 of 18
+       items pass, the two open ones are ``stageslice:routed:CSA_SUM_X1``
+       and ``stageslice:routed:CSA_CARRY_X1``; the TAP fault is caught by
+       ``routed:lvs`` in every run.
    * - R19
      - The C-element's fall-back Liberty form, a latch with enable
        (A & B) | (!A & !B) and data A, makes A both its data and its enable,
@@ -180,8 +193,10 @@ First review
        reason. The substrate-tie cut is planted against the routed block in
        step 3, and the other two are tried there once, in a copy, and their
        rows go only if caught.
-     - Not yet run. The three rows are in ``signoff/pending``; step 3 adds
-       the routed block and the TAP fault.
+     - The substrate-tie cut is ``tests/faults/tap_substrate_tie_cut.patch``,
+       caught by ``routed:lvs`` in every run. The other two were tried
+       once in a copy, and the routed LVS caught both (``doc/block.rst``),
+       so the three rows have left ``signoff/pending``.
 
 Second review
 -------------

@@ -260,6 +260,22 @@ test char-7.7 {a cell that the library lacks fails} -body {
     liberty::cell_named [small] nokit_inv
 } -returnCodes error -match glob -result {*has no cell nokit_inv}
 
+test char-7.8 {a stray character in a value fails} -body {
+    small stray.lib
+} -returnCodes error -match glob -result {*expected ";" but found "="*}
+
+test char-7.9 {a quote that is not closed fails} -body {
+    small open_quote.lib
+} -returnCodes error -match glob -result {*expected ";" but found "\""*}
+
+test char-7.10 {a pin group of two pins fails} -body {
+    small two_pins.lib
+} -returnCodes error -match glob -result {*a pin group names 2 pins, and one is read}
+
+test char-7.11 {an attribute given twice in one group fails} -body {
+    small area_twice.lib
+} -returnCodes error -match glob -result {*cell INV_X1: area is given twice in one group}
+
 # VERILOG
 proc model {cell {file small.lib}} {
     char::verilog_text [char::describe $cell] [liberty::cell_named [small $file] $cell] test
