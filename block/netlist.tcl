@@ -14,106 +14,35 @@ proc block::refuse {message} {
 }
 
 # LIBERTY FUNCTIONS
-# A function as a tree of {name PIN}, {constant 0|1}, {not TREE} and
-# {and|or|xor TREE TREE}. Inversion binds tightest, then ^, then & * and
-# a plain space, then | +.
-proc block::function_tree {function} {
-    set tokens {}
-    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!'&*|+^()]|\S} $function] {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])$} $token]} {
-            refuse "cannot read the function \"$function\" at \"$token\""
-        }
-        lappend tokens $token
+# A function as a Tcl expression, from the characteriser's tokens, with
+# each pin replaced by its text in names. A function that Tcl cannot read
+# fails here, with every pin at 0, rather than while settling.
+proc block::function_expression {function names} {
+    if {[catch {char::tokens $function} tokens]} {
+        refuse [regsub {^char: } $tokens {}]
     }
-    set at 0
-    set tree [function_or $tokens at $function]
-    if {$at < [llength $tokens]} {
-        refuse "cannot read the function \"$function\" at \"[lindex $tokens $at]\""
-    }
-    return $tree
-}
-
-proc block::function_or {tokens atName function} {
-    upvar 1 $atName at
-    set tree [function_and $tokens at $function]
-    while {[lindex $tokens $at] in {| +}} {
-        incr at
-        set tree [list or $tree [function_and $tokens at $function]]
-    }
-    return $tree
-}
-
-proc block::function_and {tokens atName function} {
-    upvar 1 $atName at
-    set tree [function_xor $tokens at $function]
-    while {$at < [llength $tokens]} {
-        set token [lindex $tokens $at]
-        if {$token in {& *}} {
-            incr at
-        } elseif {$token ne "!" && $token ne "(" && ![regexp {^[A-Za-z_01]} $token]} {
-            break
-        }
-        set tree [list and $tree [function_xor $tokens at $function]]
-    }
-    return $tree
-}
-
-proc block::function_xor {tokens atName function} {
-    upvar 1 $atName at
-    set tree [function_unary $tokens at $function]
-    while {[lindex $tokens $at] eq "^"} {
-        incr at
-        set tree [list xor $tree [function_unary $tokens at $function]]
-    }
-    return $tree
-}
-
-proc block::function_unary {tokens atName function} {
-    upvar 1 $atName at
-    set token [lindex $tokens $at]
-    incr at
-    if {$token eq "!"} {
-        return [list not [function_unary $tokens at $function]]
-    }
-    if {$token eq "("} {
-        set tree [function_or $tokens at $function]
-        if {[lindex $tokens $at] ne ")"} {
-            refuse "the function \"$function\" misses a \")\""
-        }
-        incr at
-    } elseif {$token in {0 1}} {
-        set tree [list constant $token]
-    } elseif {[regexp {^[A-Za-z_]} $token]} {
-        set tree [list name $token]
-    } elseif {$token eq {}} {
-        refuse "the function \"$function\" ends early"
-    } else {
-        refuse "cannot read the function \"$function\" at \"$token\""
-    }
-    while {[lindex $tokens $at] eq "'"} {
-        incr at
-        set tree [list not $tree]
-    }
-    return $tree
-}
-
-# A Tcl expression of the tree, with each name replaced by its text in names
-proc block::function_expression {tree names function} {
-    lassign $tree kind first second
-    switch -- $kind {
-        constant { return $first }
-        name {
-            if {![dict exists $names $first]} {
-                refuse "the function \"$function\" names $first, which is no input"
+    set text {}
+    set trial {}
+    foreach token $tokens {
+        switch -regexp -- $token {
+            {^[A-Za-z_]} {
+                if {![dict exists $names $token]} {
+                    refuse "the function \"$function\" names $token, which is no input"
+                }
+                append text " [dict get $names $token]"
+                append trial " 0"
+                continue
             }
-            return [dict get $names $first]
+            {^[&*]$} { set token && }
+            {^[|+]$} { set token || }
         }
-        not { return "!([function_expression $first $names $function])" }
-        and { set operator && }
-        or { set operator || }
-        xor { set operator ^ }
+        append text " $token"
+        append trial " $token"
     }
-    return "([function_expression $first $names $function] $operator [function_expression $second $names $function])"
+    if {![llength $tokens] || [catch {expr $trial}]} {
+        refuse "cannot read the function \"$function\""
+    }
+    return "(($text) ? 1 : 0)"
 }
 
 proc block::function_level {function levels} {
@@ -123,11 +52,11 @@ proc block::function_level {function levels} {
         }
         set level
     }]
-    expr [function_expression [function_tree $function] $names $function]
+    expr [function_expression $function $names]
 }
 
 # CELLS
-# A cell's inputs, and each output with its function tree. A cell with a
+# A cell's inputs, and each output with its function. A cell with a
 # statetable also gives its node and its next state (L, H or N) for every
 # input code, the first input highest.
 proc block::cell_model {library cell} {
@@ -161,8 +90,7 @@ proc block::cell_model {library cell} {
         } else {
             refuse "$cell gives its output $output no function"
         }
-        dict set model outputs $output [function_tree $function]
-        dict set model functions $output $function
+        dict set model outputs $output $function
     }
     return $model
 }
@@ -424,14 +352,14 @@ proc block::read_netlist {path {library {}}} {
             dict set entry code $code
             dict set entry next [dict get $state next]
         }
-        dict for {pin tree} [dict get $model outputs] {
+        dict for {pin function} [dict get $model outputs] {
             if {![dict exists $connections $pin]} continue
             set number [bit_of $declarations $bits [dict get $connections $pin] $at]
             if {[dict exists $drivers $number]} {
                 refuse "$at: [dict get $names $number] has two drivers, [dict get $drivers $number] and $name pin $pin"
             }
             dict set drivers $number "$name pin $pin"
-            if {[catch {function_expression $tree $levels [dict get $model functions $pin]} expression]} {
+            if {[catch {function_expression $function $levels} expression]} {
                 refuse "$at: $name: $cell: [regsub {^netlist: } $expression {}]"
             }
             dict lappend entry outputs $number $expression

@@ -295,6 +295,18 @@ proc block::deck {corner pins values netlist text caps sdc} {
     }
 
     # Wires and loads
+    set nets {}
+    foreach port [concat [dict get $netlist inputs] [dict get $netlist outputs]] {
+        lappend nets {*}[output_bits $port]
+    }
+    dict for {instance pinmap} $connections {
+        lappend nets {*}[dict values $pinmap]
+    }
+    foreach net [lsort -unique $nets] {
+        if {![dict exists $caps $net]} {
+            path_fail "the SPEF has no net $net"
+        }
+    }
     dict for {net cap} $caps {
         lappend lines "cw_[node $net] [node $net] 0 [format %.6g $cap]p"
     }

@@ -129,7 +129,7 @@ Figures
 -------
 
 All figures in this section are from ``make block`` and
-``signoff run signoff/stageslice.toml`` at commit RUNCOMMIT, on
+``signoff run signoff/stageslice.toml`` at commit b97ac7c, on
 2026-12-22. The flow gives the same placement and routing on each run.
 
 .. list-table::
@@ -247,10 +247,13 @@ stage with OpenSTA's edges, and simulates the whole routed netlist: the
 extracted netlist of every cell as ``signoff extract`` writes it, each
 net's total capacitance from the SPEF as one capacitor to ground, 5 fF on
 each output, and the start port ramped over 0.0966 ns from 20 to 80 %.
-Each stage is measured on the edge that OpenSTA gives, so a swapped edge
-fails the measurement. The two agree within 0.2 % at the typical corner
-and 5.1 % at the slow one, per stage within 10 ps at typ. The test
-``tests/block.test`` holds them within 10 %.
+The operating point starts from the levels that the Tcl evaluation of the
+netlist settles to, so each C-element holds the state it would hold in
+the block. Each stage is measured on the edge that OpenSTA gives, so a
+swapped edge fails the measurement. The two agree within 0.2 % at the
+typical corner and 5.1 % at the slow one, per stage within 10 ps at typ.
+The tests ``path-1.1`` and ``path-1.2`` hold them within 10 % on each
+build.
 
 .. list-table:: Stage arrivals at typ_1p20V_25C (ps)
    :header-rows: 1

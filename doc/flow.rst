@@ -4,8 +4,48 @@ Build and CI times
 CI runs ``.ci/run`` in a fresh clone, which calls ``make check``: the
 layouts and extracted netlists, the characterisation of both corners with
 the Liberty files and Verilog models, the seven kit cells and their
-Liberty, the datasheets, the tcltest suite, then ``signoff run`` on
-``signoff/stageslice.toml`` and on ``signoff/kitref.toml``.
+Liberty, the datasheets, the routed block, the tcltest suite, then
+``signoff run`` on ``signoff/stageslice.toml`` and on
+``signoff/kitref.toml``.
+
+A clean clone of main at commit b97ac7c (the routed block added), run with
+``bash .ci/run`` on 2026-12-22 with an empty HOME, ``CI=true`` and
+restricted to two cores (``taskset -c 0,1``), took 22 min 49 s (43 min
+13 s of CPU). It ended with 196 tests passed, 0 failed, ``SIGNOFF OPEN``
+for the library with both faults caught, and ``SIGNOFF PASS`` for the kit
+cells. That is 2 min 23 s more than the run of 35d1a7d below, of which
+the block itself is half a minute (next section), so the rest is the
+machine's load and the longer ``signoff`` run.
+
+Routed block
+------------
+
+Both steps were timed in the same clean clone after its CI run, on two
+cores (``taskset -c 0,1``). The architecture's estimates are beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 2 cores, measured
+     - 2 cores, estimate
+   * - ``make block`` from an empty ``build/block``: OpenROAD, the GDS
+       merge, the figures, OpenSTA and the ngspice path at both corners
+     - 33.1 s
+     - 4 min
+   * - TAP fault: the patch, ``make build/gds/TAP.gds restream`` and
+       ``signoff run signoff/stageslice.toml --only routed``
+     - 10.6 s
+     - 3 min
+
+Within the CI run, ``signoff``'s faults check took 19 s for both faults.
+The block is small (63 logic cells on 11 rows), and OpenROAD runs it on
+one thread, so that it shares the cores with the characterisation that
+``make -j2`` runs beside it. Each ngspice run of the whole block's path
+takes about 11 s.
+
+Earlier figures
+---------------
 
 A clean clone of main at commit 35d1a7d (the fourteen cells, the kit
 cells and the datasheets), run with ``bash .ci/run`` on 2026-12-22 with an
@@ -20,7 +60,7 @@ less work, so the machine's load moves such a time by a few minutes; it
 is well within the 60-minute budget either way.
 
 Kit cells
----------
+~~~~~~~~~
 
 The kit cells were timed alone in the clean clone of commit f1ea6b6 after
 its CI run, on two cores (``taskset -c 0,1``), with an empty HOME, from an
@@ -46,8 +86,8 @@ PMOS in series, as our own AOI22_X1 and NOR4_X1 do. The ``signoff`` run
 is short because its arcs check simulates a few points of each table. The
 datasheets are made in about a second.
 
-Earlier figures
----------------
+Before the kit cells
+~~~~~~~~~~~~~~~~~~~~
 
 A clean clone of main at commit 82bf8b1 (the fourteen cells, before the
 kit cells), run with ``bash .ci/run`` on 2026-12-22 with an empty HOME,
@@ -61,12 +101,12 @@ The characterisation grows with the side states. AOI22_X1 runs each of
 its four arcs in three side states, and NOR4_X1 needs the longer window of
 a rise through four PMOS in series. The 7 x 7 grid of every arc at both
 corners and the kit cells stay within the 60-minute budget on two cores
-with room for the routed block, whose time is still to be measured, and
-the macros, which take a small index. The architecture's two-core
-estimate for all steps is 70 minutes. The steps built so far (layouts,
-characterisation, kit cells, tests and both ``signoff`` runs, which hold
-no Monte Carlo bench yet) took 20 min 26 s together, where the estimates
-of all but the library's ``signoff`` run add up to 19 minutes.
+with room for the macros, which take a small index. The architecture's
+two-core estimate for all steps is 70 minutes. The steps built by commit
+b97ac7c (layouts, characterisation, kit cells, the routed block with its
+fault, tests and both ``signoff`` runs, which hold no Monte Carlo bench
+yet) took 22 min 49 s together, where the estimates of all but the
+library's ``signoff`` run add up to 26 minutes.
 
 The step times below were taken earlier, at commit b5444dc with the eight
 template cells, one make target after the other from an empty ``build/``,

@@ -267,6 +267,29 @@ test path-5.4 {a path that no vector carries fails after every try} -body {
     list $message [expr {$calls == 2 * $block::tries}]
 } -result [list "path: no vector of $block::tries carries QS through the path" 1]
 
+# DECK
+proc typical_deck {caps} {
+    lassign [routed] netlist connections
+    set pins [block::sta_path [char::read_file [file join $::build timing_typ_1p20V_25C.rpt]]]
+    set values [block::sensitise $netlist $pins $connections]
+    set sdc [char::read_file [file join $::root block divisor_select16.sdc]]
+    block::deck typ_1p20V_25C $pins $values $netlist \
+        [char::read_file [file join $::build 6_final.v]] $caps $sdc
+}
+
+test path-5.5 {the deck gives every net its wire and starts from the settled levels} -body {
+    set caps [block::spef_caps [char::read_file [file join $build 6_final.spef]]]
+    set deck [typical_deck $caps]
+    list [regexp -all -line {^cw_} $deck] [dict size $caps] \
+        [regexp -all -line {^\.nodeset v\(qz_n\)=0\.0$} $deck] \
+        [regexp -all -line {^vQZ QZ 0 pwl\(0 1\.2 0\.5n 1\.2 0\.6610n 0\)$} $deck]
+} -result {98 98 1 1}
+
+test path-5.6 {a net that the SPEF lacks fails} -body {
+    set caps [block::spef_caps [char::read_file [file join $build 6_final.spef]]]
+    typical_deck [dict remove $caps sub]
+} -returnCodes error -result {path: the SPEF has no net sub}
+
 # NGSPICE LOG
 test path-6.1 {the PATH line gives the stage times in ns} -body {
     lmap time [block::simulated [file join $cases good.log] 6] {format %.4f $time}

@@ -108,21 +108,19 @@ test block-1.8 {an input that does not fit its width fails} -body {
 } -returnCodes error -match glob -result {netlist: divisor_select16: D is "0x10000", which does not fit 16 bits}
 
 # LIBERTY FUNCTIONS
-test block-2.1 {postfix and prefix inversion, and AND by a space} -body {
-    lmap levels {{A 0 B 1 C 0} {A 1 B 1 C 0} {A 0 B 0 C 1}} {
-        block::function_level {A' B + !C'} $levels
-    }
-} -result {1 0 1}
-
-test block-2.2 {XOR binds tighter than AND, and AND than OR} -body {
+test block-2.1 {XOR binds tighter than AND, and AND than OR} -body {
     lmap levels {{A 1 B 0 C 1} {A 1 B 1 C 1} {A 0 B 0 C 0}} {
         block::function_level {A ^ B & C | !A * !C} $levels
     }
 } -result {1 0 1}
 
+test block-2.2 {a function of a pin that is no input fails} -body {
+    block::function_level {A & D} {A 1 B 1}
+} -returnCodes error -match glob -result {netlist: the function "A & D" names D, which is no input}
+
 test block-2.3 {a function with a stray operator fails} -body {
     block::function_level {A & | B} {A 1 B 1}
-} -returnCodes error -match glob -result {netlist: cannot read the function "A & | B" at "|"}
+} -returnCodes error -match glob -result {netlist: cannot read the function "A & | B"}
 
 # MODEL BY HAND
 test block-3.1 {EN low gives no digit} -body {
