@@ -233,18 +233,19 @@ proc block::node {net} {
     string map {[ _ ] _} $net
 }
 
-# Every instance's pins and the nets they meet, from the routed netlist's text
+# Every instance's pins and the nets they meet, and every instance's cell,
+# from the routed netlist's text
 proc block::connections {text} {
     set connections [dict create]
-    foreach {line statement} [statements $text routed] {
-        if {[regexp {^([A-Za-z_]\w*) ([A-Za-z_]\w*) ?\((.*)\)$} $statement -> cell instance list]
-                && $cell ni {module input output inout wire}} {
-            dict set connections $instance [dict create]
-            foreach {- pin net} [regexp -all -inline {\.(\w+) ?\(([^)]*)\)} $list] {
-                dict set connections $instance $pin [regsub -all { } $net {}]
-            }
-            dict set cells $instance $cell
+    set cells [dict create]
+    foreach instance [dict get [parse $text routed] instances] {
+        set pins [dict create]
+        dict for {pin reference} [dict get $instance connections] {
+            lassign $reference net index
+            dict set pins $pin [expr {$index eq {} ? $net : "$net\[$index\]"}]
         }
+        dict set connections [dict get $instance name] $pins
+        dict set cells [dict get $instance name] [dict get $instance cell]
     }
     list $connections $cells
 }
