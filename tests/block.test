@@ -169,6 +169,10 @@ test path-3.10 {a pin named like a clock line is read} -body {
     lrange [lmap pin [report clock_named.rpt] {dict get $pin pin}] 0 3
 } -result {QZ clock_qz/A clock_qz/Y dec_g/A2}
 
+test path-3.11 {a number that is no number fails} -body {
+    report bad_number.rpt
+} -returnCodes error -match glob -result {path: the timing report line "*buf_sub_lo/Y (BUF_X2)" holds "0.19.67", which is not a number}
+
 # SPEF
 test path-4.1 {a mapped SPEF in pF} -body {
     spef map_pf.spef
