@@ -253,7 +253,9 @@ the block. Each stage is measured on the edge that OpenSTA gives, so a
 swapped edge fails the measurement. The two agree within 0.2 % at the
 typical corner and 5.1 % at the slow one, per stage within 10 ps at typ.
 The tests ``path-1.1`` and ``path-1.2`` hold them within 10 % on each
-build.
+build. The bench refuses a path through a C-element, whose state it does
+not preset, and the wires carry no resistance; neither matters for this
+path.
 
 .. list-table:: Stage arrivals at typ_1p20V_25C (ps)
    :header-rows: 1
