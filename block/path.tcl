@@ -250,11 +250,10 @@ proc block::connections {text} {
     list $connections $cells
 }
 
-proc block::deck {corner pins values netlist text caps sdc} {
+proc block::deck {corner pins values netlist connections cells caps sdc} {
     variable edge_ns
     variable window_ns
     variable step_ps
-    lassign [connections $text] connections cells
     set vdd [dict get [char::corner $corner] vdd]
     if {![regexp {(?n)^set_input_transition\s+([0-9.]+)\s} $sdc -> transition]} {
         path_fail "the constraints give no input transition"
@@ -382,10 +381,9 @@ proc block::output_bits {port} {
 # The stage times that the deck's PATH line prints, in ns
 proc block::simulated {log count} {
     set text [char::read_file $log]
-    foreach pattern {{(?n)^\s*Error\M.*} {(?n)^.*\mfailed!?\s*$} {(?n).*[Tt]imestep too small.*}} {
-        if {[regexp $pattern $text line]} {
-            path_fail "ngspice: [string trim $line]"
-        }
+    set error [char::log_error $text]
+    if {$error ne {}} {
+        path_fail "ngspice: $error"
     }
     if {![regexp {(?n)^PATH\s+(.*)$} $text -> numbers] || [llength $numbers] != $count} {
         path_fail "the ngspice log has no line of $count stage times"
@@ -432,11 +430,11 @@ proc block::main {argv} {
     set pins [sta_path [char::read_file $report]]
     set text [char::read_file $verilog]
     set netlist [read_netlist $verilog]
-    lassign [connections $text] connections
+    lassign [connections $text] connections cells
     set values [sensitise $netlist $pins $connections]
     set caps [spef_caps [char::read_file [file join $root build block 6_final.spef]]]
     set sdc [char::read_file [file join $root block divisor_select16.sdc]]
-    set log [char::ngspice $folder [deck $corner $pins $values $netlist $text $caps $sdc]]
+    set log [char::ngspice $folder [deck $corner $pins $values $netlist $connections $cells $caps $sdc]]
     set stages [concat [stages $pins] [list [lindex $pins end]]]
     set times [simulated $log [llength $stages]]
 

@@ -64,12 +64,21 @@ proc char::ngspice {folder deck} {
 
 # MEASUREMENTS
 # Reads the CHAR lines of a log: one for each label, each with every field.
-proc char::measurements {log labels fields} {
-    set text [read_file $log]
+# The first line of an ngspice log that tells of a failed run, or nothing
+proc char::log_error {text} {
     foreach pattern {{^\s*Error\M.*} {^.*\mfailed!?\s*$} {.*[Tt]imestep too small.*} {.*simulation\(s\) aborted.*}} {
         if {[regexp -line $pattern $text line]} {
-            fail "$log: [string trim $line]"
+            return [string trim $line]
         }
+    }
+    return {}
+}
+
+proc char::measurements {log labels fields} {
+    set text [read_file $log]
+    set error [log_error $text]
+    if {$error ne {}} {
+        fail "$log: $error"
     }
     set found [dict create]
     foreach line [split $text \n] {

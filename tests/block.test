@@ -277,8 +277,8 @@ proc typical_deck {caps} {
     set pins [block::sta_path [char::read_file [file join $::build timing_typ_1p20V_25C.rpt]]]
     set values [block::sensitise $netlist $pins $connections]
     set sdc [char::read_file [file join $::root block divisor_select16.sdc]]
-    block::deck typ_1p20V_25C $pins $values $netlist \
-        [char::read_file [file join $::build 6_final.v]] $caps $sdc
+    lassign [block::connections [char::read_file [file join $::build 6_final.v]]] connections cells
+    block::deck typ_1p20V_25C $pins $values $netlist $connections $cells $caps $sdc
 }
 
 test path-5.5 {the deck gives every net its wire and starts from the settled levels} -body {

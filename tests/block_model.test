@@ -209,8 +209,23 @@ test block-4.3 {the netlist uses every cell of the library with logic} -body {
     list [expr {[lsort [dict keys $counts]] eq [lsort $logic]}] [lsort -stride 2 $counts]
 } -result {1 {AOI21_X1 2 AOI22_X1 16 BUF_X2 4 C2_X1 15 INV_X1 18 NAND4_X1 4 NOR4_X1 1 OAI21_X1 1 TIEHI 1 TIELO 1}}
 
+# The netlist with A2 and B2 of sel5 swapped, written from the source so
+# that it follows every other change to it
+proc swapped {} {
+    set handle [open [file join $::root block divisor_select16.v]]
+    set text [read $handle]
+    close $handle
+    set line {.A2(d_n[5]),  .B1(add_lo), .B2(D[5]),}
+    set at [string first $line $text]
+    if {$at < 0 || [string first $line $text [expr {$at + 1}]] >= 0} {
+        error "the netlist holds sel5's A2 and B2 other than once"
+    }
+    set path [makeFile [string map [list $line {.A2(D[5]),  .B1(add_lo), .B2(d_n[5]),}] $text] swapped.v]
+    block::read_netlist $path $::library
+}
+
 test block-4.4 {A2 and B2 of sel5 swapped disagree on TN bit 5} -body {
-    lassign [compare [case swapped.v] $vectors] first differ
+    lassign [compare [swapped] $vectors] first differ
     list [dict keys $first] [dict get $differ TN] [dict get $first TN EN] [dict get $first TN QZ] [dict get $first TN QS]
 } -result {TN 32 1 0 0}
 
