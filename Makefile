@@ -6,6 +6,7 @@ export OMP_NUM_THREADS := 1
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG  := signoff/stageslice.toml
+MODELS_CONFIG := signoff/models.toml
 
 CELLS   := INV_X1 BUF_X2 TIEHI TIELO TAP FILL1 FILL2 FILL4 \
            AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1
@@ -15,7 +16,7 @@ SLOW    := slow_1p08V_125C
 # Cells with a datasheet: every cell with logic
 SHEET_CELLS := INV_X1 BUF_X2 TIEHI TIELO AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1
 
-.PHONY: all layout extract char kitref lib verilog datasheets block restream views check test signoff clean
+.PHONY: all layout extract char kitref between lib verilog datasheets block restream views check test signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -70,13 +71,7 @@ $(error char/jobs.tcl: $(KIT_JOBS))
 endif
 KIT_RESULTS := $(KIT_JOBS:%=build/kitref/char/$(TYPICAL)/%/result.tcl)
 
-# signoff/kitref.toml judges a copy that leaves out the arcs whose tables
-# miss ngspice between grid points (listed in signoff/pending with the
-# figures); the datasheets read the whole library.
-KIT_LEFT_OUT := sg13g2_o21ai_1/A2,sg13g2_a22oi_1/B2,sg13g2_nand4_1/A,sg13g2_nor4_1/D
-KIT_JUDGED := build/kitref/judged/stageslice_kitref_$(TYPICAL).lib
-
-kitref: $(KIT_LIB) $(KIT_JUDGED)
+kitref: $(KIT_LIB)
 
 build/kitref/extracted/.done: $(KIT_CONFIG)
 	signoff extract $(KIT_CONFIG) $(KIT_CELLS) --to build/kitref/extracted --out build/kitref/extract
@@ -90,9 +85,25 @@ $(KIT_LIB): char/merge.tcl $(CHAR_SOURCES) $(KIT_RESULTS)
 	tclsh char/merge.tcl -corner $(TYPICAL) -lef $(KIT_LEF) -char build/kitref/char \
 	    -out $@ -name stageslice_kitref_$(TYPICAL) $(KIT_CELLS)
 
-$(KIT_JUDGED): char/merge.tcl $(CHAR_SOURCES) $(KIT_RESULTS)
-	tclsh char/merge.tcl -corner $(TYPICAL) -lef $(KIT_LEF) -char build/kitref/char \
-	    -out $@ -name stageslice_kitref_$(TYPICAL) -omit $(KIT_LEFT_OUT) $(KIT_CELLS)
+# BETWEEN GRID POINTS
+# Every delay and slew table read at the middle of each grid interval and
+# compared with ngspice there, to place the grid's points; not part of all.
+CHAR_ARCS := $(filter-out %/leakage %/hold,$(CHAR_JOBS))
+KIT_ARCS := $(filter-out %/leakage %/hold,$(KIT_JOBS))
+BETWEEN := $(foreach corner,$(CORNERS),$(CHAR_ARCS:%=build/between/$(corner)/%/between.tcl)) \
+           $(KIT_ARCS:%=build/kitref/between/$(TYPICAL)/%/between.tcl)
+
+between: build/between/report.txt
+
+build/between/report.txt: char/between.tcl $(BETWEEN)
+	tclsh char/between.tcl -report $@ $(dir $(BETWEEN))
+
+build/between/%/between.tcl: char/between.tcl $(CHAR_SOURCES) build/char/%/result.tcl
+	set -- $(subst /, ,$*); tclsh char/between.tcl -corner $$1 -cell $$2 -arc $$3 -grid build/char/$*/result.tcl
+
+build/kitref/between/%/between.tcl: char/between.tcl $(CHAR_SOURCES) build/kitref/char/%/result.tcl
+	set -- $(subst /, ,$*); tclsh char/between.tcl -corner $$1 -cell $$2 -arc $$3 -grid build/kitref/char/$*/result.tcl \
+	    -netlist build/kitref/extracted/$$2.spice -folder build/kitref/between/$*
 
 # LIBERTY AND VERILOG
 LIBS := $(CORNERS:%=build/lib/stageslice_%.lib)
@@ -117,7 +128,7 @@ build/doc/library.rst: char/datasheet.tcl char/library.tcl char/liberty.tcl \
         lib/stageslice_$(TYPICAL).lib lib/stageslice_$(SLOW).lib $(KIT_LIB)
 	rm -rf build/doc
 	tclsh char/datasheet.tcl -typical lib/stageslice_$(TYPICAL).lib -slow lib/stageslice_$(SLOW).lib \
-	    -kit $(KIT_LIB) -out build/doc -unjudged $(KIT_LEFT_OUT) $(SHEET_CELLS)
+	    -kit $(KIT_LIB) -out build/doc $(SHEET_CELLS)
 
 # ROUTED BLOCK
 # OpenROAD places and routes the block on the cells' LEF, KLayout merges
@@ -181,6 +192,7 @@ test:
 signoff:
 	signoff run $(CONFIG)
 	signoff run $(KIT_CONFIG)
+	signoff run $(MODELS_CONFIG)
 
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
@@ -190,6 +202,7 @@ check:
 	tclsh tests/all.tcl || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run $(KIT_CONFIG) || status=1; \
+	signoff run $(MODELS_CONFIG) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

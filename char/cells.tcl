@@ -67,6 +67,10 @@ char::cell FILL4 {
     footprint fill
 }
 
+# An input that more than one side state lets through has an arc for each
+# state, with a when, as in the kit's own Liberty. The states' delays cross
+# while their output slews differ by up to a quarter, so a single table of
+# the slowest state would jump between grid points.
 char::cell AOI21_X1 {
     ports {A1 A2 B Y VDD VSS}
     kind logic
@@ -77,7 +81,9 @@ char::cell AOI21_X1 {
     arcs {
         {related A1 output Y sense negative_unate states {{A2 1 B 0}}}
         {related A2 output Y sense negative_unate states {{A1 1 B 0}}}
-        {related B output Y sense negative_unate states {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}}
+        {name B_00 related B output Y sense negative_unate when {!A1&!A2} states {{A1 0 A2 0}}}
+        {name B_01 related B output Y sense negative_unate when {!A1&A2} states {{A1 0 A2 1}}}
+        {name B_10 related B output Y sense negative_unate when {A1&!A2} states {{A1 1 A2 0}}}
     }
     verilog {assign Y = ~((A1 & A2) | B);}
 }
@@ -92,7 +98,9 @@ char::cell OAI21_X1 {
     arcs {
         {related A1 output Y sense negative_unate states {{A2 0 B 1}}}
         {related A2 output Y sense negative_unate states {{A1 0 B 1}}}
-        {related B output Y sense negative_unate states {{A1 0 A2 1} {A1 1 A2 0} {A1 1 A2 1}}}
+        {name B_01 related B output Y sense negative_unate when {!A1&A2} states {{A1 0 A2 1}}}
+        {name B_10 related B output Y sense negative_unate when {A1&!A2} states {{A1 1 A2 0}}}
+        {name B_11 related B output Y sense negative_unate when {A1&A2} states {{A1 1 A2 1}}}
     }
     verilog {assign Y = ~((A1 | A2) & B);}
 }
@@ -105,10 +113,18 @@ char::cell AOI22_X1 {
     function {Y {!((A1&A2)|(B1&B2))}}
     footprint aoi22
     arcs {
-        {related A1 output Y sense negative_unate states {{A2 1 B1 0 B2 0} {A2 1 B1 0 B2 1} {A2 1 B1 1 B2 0}}}
-        {related A2 output Y sense negative_unate states {{A1 1 B1 0 B2 0} {A1 1 B1 0 B2 1} {A1 1 B1 1 B2 0}}}
-        {related B1 output Y sense negative_unate states {{A1 0 A2 0 B2 1} {A1 0 A2 1 B2 1} {A1 1 A2 0 B2 1}}}
-        {related B2 output Y sense negative_unate states {{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 1} {A1 1 A2 0 B1 1}}}
+        {name A1_00 related A1 output Y sense negative_unate when {!B1&!B2} states {{A2 1 B1 0 B2 0}}}
+        {name A1_01 related A1 output Y sense negative_unate when {!B1&B2} states {{A2 1 B1 0 B2 1}}}
+        {name A1_10 related A1 output Y sense negative_unate when {B1&!B2} states {{A2 1 B1 1 B2 0}}}
+        {name A2_00 related A2 output Y sense negative_unate when {!B1&!B2} states {{A1 1 B1 0 B2 0}}}
+        {name A2_01 related A2 output Y sense negative_unate when {!B1&B2} states {{A1 1 B1 0 B2 1}}}
+        {name A2_10 related A2 output Y sense negative_unate when {B1&!B2} states {{A1 1 B1 1 B2 0}}}
+        {name B1_00 related B1 output Y sense negative_unate when {!A1&!A2} states {{B2 1 A1 0 A2 0}}}
+        {name B1_01 related B1 output Y sense negative_unate when {!A1&A2} states {{B2 1 A1 0 A2 1}}}
+        {name B1_10 related B1 output Y sense negative_unate when {A1&!A2} states {{B2 1 A1 1 A2 0}}}
+        {name B2_00 related B2 output Y sense negative_unate when {!A1&!A2} states {{B1 1 A1 0 A2 0}}}
+        {name B2_01 related B2 output Y sense negative_unate when {!A1&A2} states {{B1 1 A1 0 A2 1}}}
+        {name B2_10 related B2 output Y sense negative_unate when {A1&!A2} states {{B1 1 A1 1 A2 0}}}
     }
     verilog {assign Y = ~((A1 & A2) | (B1 & B2));}
 }

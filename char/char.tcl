@@ -5,7 +5,11 @@ namespace eval char {
     variable settled 0.02    ;# share of the swing an output may still lack at the window's end
     variable preset_ns 1.0   ;# side pins of a state-holding cell settle before the edge
     variable hold_step_ns 5  ;# each step of the hold run
-    variable fields {tin tout tearly tlate qin qvdd iin0 iin1 ivdd0 ivdd1 ystart yend}
+    variable near 0.005      ;# share of the swing that ends a run: the output this near its rail
+    variable edge {7 1400 0.02} ;# expected output edge: ps, ps for each pF, ps for each ps of slew
+    variable edge_steps 20   ;# steps in the expected output edge
+    variable fixed_step {}   ;# ps at every point, for a reference run
+    variable fields {tin tout tearly tlate qin qvdd iin0 iin1 ivdd0 ivdd1 ystart yend yfinal tend}
 }
 
 # NGSPICE
@@ -32,7 +36,7 @@ proc char::header {description corner netlist} {
     lassign [dict get $description supplies] power ground
     set lines [list "* $cell at $corner" [models $corner] ".include \"[file normalize $netlist]\""]
     lappend lines ".temp [dict get [corner $corner] temp]" \
-        ".option method=gear reltol=1e-3 chgtol=1e-16" \
+        ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=1" \
         "v$power $power 0 $vdd" "v$ground $ground 0 0" \
         "xdut [dict get $description ports] $cell"
     join $lines \n
@@ -210,10 +214,17 @@ proc char::arc_deck {description arc corner netlist points} {
         set out [expr {($edge eq "rise") != $negative ? "rise" : "fall"}]
         lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
         lassign [expr {$out eq "rise" ? [list lower upper] : [list upper lower]}] early late
+        variable near
+        set settle [expr {$out eq "rise" ? "gt [expr {$vdd * (1 - $near)}]" : "lt [expr {$vdd * $near}]"}]
+        # The static currents after the edge come from an operating point
+        # at the final levels, since a run ends before its tail is quiet.
+        set final [list "  alter @v$related\[pwl\] = \[ 0 $to 1n $to \]"]
+        set sides {}
         dict for {pin levels} [dict get $head levels] {
             lassign [lmap value $levels {expr {$value ? $vdd : 0}}] before after
             if {$held} {
-                lappend lines "alter @v$pin\[pwl\] = \[ 0 $before [expr {$preset / 10}]n $before [expr {$preset / 5}]n $after \]"
+                lappend final "  alter @v$pin\[pwl\] = \[ 0 $after 1n $after \]"
+                lappend sides "  alter @v$pin\[pwl\] = \[ 0 $before [expr {$preset / 10}]n $before [expr {$preset / 5}]n $after \]"
             } else {
                 lappend lines "alter v$pin = $after"
             }
@@ -225,7 +236,7 @@ proc char::arc_deck {description arc corner netlist points} {
             lappend list(loads) [dict get $point load]p
             lappend list(ends) [format %.6gn [expr {$begin + [dict get $point ramp]}]]
             lappend list(stops) [format %.6gn [dict get $point stop]]
-            lappend list(steps) [format %.4gp [step [dict get $point ramp] [dict get $point load]]]
+            lappend list(steps) [format %.4gp [step [dict get $point slew] [dict get $point load]]]
         }
         foreach name $names {
             lappend lines "set $name = ( $list($name) )"
@@ -249,7 +260,18 @@ proc char::arc_deck {description arc corner netlist points} {
         }
         lappend lines "foreach k [lmap number $numbers {expr {$number - $first + 1}}]" \
             "  alter c$output = \$loads\[\$k\]" \
+            {*}$final \
+            "  op" \
+            "  let static = i(v$related)" \
+            "  set iin1 = \"\$&static\"" \
+            "  let static = i(v$power)" \
+            "  set ivdd1 = \"\$&static\"" \
+            "  let static = v($output)" \
+            "  set yfinal = \"\$&static\"" \
+            "  destroy all" \
+            {*}$sides \
             "  alter @v$related\[pwl\] = \[ 0 $from ${begin}n $from \$ends\[\$k\] $to \]" \
+            "  stop when time gt \$ends\[\$k\] when v($output) $settle" \
             "  tran \$steps\[\$k\] \$stops\[\$k\]" \
             "  meas tran tin when v($related)=$level(input) ${delay}$edge=1" \
             "  meas tran tout when v($output)=$level(output) ${delay}$out=1" \
@@ -260,23 +282,32 @@ proc char::arc_deck {description arc corner netlist points} {
             "  meas tran qin integ i(v$related) $since to=\$&tend" \
             "  meas tran qvdd integ i(v$power) $since to=\$&tend" \
             {*}$starting \
-            "  let iin1 = i(v$related)\[last\]" \
-            "  let ivdd1 = i(v$power)\[last\]" \
             "  let yend = v($output)\[last\]" \
             "  let number = \$k + [expr {$first - 1}]" \
-            "  echo \"CHAR p\$&number tin=\$&tin tout=\$&tout tearly=\$&tearly tlate=\$&tlate qin=\$&qin qvdd=\$&qvdd iin0=\$&iin0 iin1=\$&iin1 ivdd0=\$&ivdd0 ivdd1=\$&ivdd1 ystart=\$&ystart yend=\$&yend\"" \
+            "  echo \"CHAR p\$&number tin=\$&tin tout=\$&tout tearly=\$&tearly tlate=\$&tlate qin=\$&qin qvdd=\$&qvdd iin0=\$&iin0 iin1=\$iin1 ivdd0=\$&ivdd0 ivdd1=\$ivdd1 ystart=\$&ystart yend=\$&yend yfinal=\$yfinal tend=\$&tend\"" \
             "  destroy all" \
+            "  delete all" \
             "end"
     }
     lappend lines quit .endc .end
     join $lines \n
 }
 
-# The step limit, in ps, follows the faster of the input ramp and an output
-# edge guessed from the load, since a light load switches within a few steps
-# of a long ramp otherwise.
-proc char::step {ramp load} {
-    expr {max(1.0, min(20.0, 1000 * $ramp / 50, (5 + 4000 * $load) / 50))}
+# The step limit, in ps, is a twentieth of the output edge that the point
+# is expected to make: a 20 to 80 % time that grows with the load and with
+# the input ramp, set a little below the fastest edge that any cell of the
+# library made at each grid point. The run stops once the output has
+# settled, so the fine steps cover the edges and not a quiet tail.
+proc char::step {slew load} {
+    variable edge
+    variable edge_steps
+    variable fixed_step
+    if {$fixed_step ne {}} {
+        return $fixed_step
+    }
+    lassign $edge base per_pf per_slew
+    set expected [expr {$base + $per_pf * $load + $per_slew * 1000 * $slew}]
+    expr {max(0.5, min(20.0, $expected / $edge_steps))}
 }
 
 # Figures of one point, in ns, pF and pJ
@@ -293,7 +324,10 @@ proc char::point_figures {point values vdd negative} {
         fail "the output starts at $ystart V, not at $before V ($where)"
     }
     if {abs($yend - $after) > $settled * $vdd} {
-        fail "the output is at $yend V at the window's end, not yet within [expr {100 * $settled}] % of $after V ($where)"
+        fail "the output is at $yend V at the run's end, not yet within [expr {100 * $settled}] % of $after V ($where)"
+    }
+    if {abs($yfinal - $after) > $settled * $vdd} {
+        fail "the operating point at the final levels puts the output at $yfinal V, not within [expr {100 * $settled}] % of $after V ($where)"
     }
     inside "the output edge ($where)" [expr {$tlate * 1e9}] $stop
     set delay [expr {($tout - $tin) * 1e9}]
@@ -302,7 +336,7 @@ proc char::point_figures {point values vdd negative} {
         fail "the output makes a slew of $slew ns ($where)"
     }
     set origin [expr {[dict get $point preset] * 1e-9}]
-    set window [expr {$stop * 1e-9}]
+    set window $tend
     set split [expr {$middle * 1e-9}]
     set charge [expr {-($qin - $iin0 * ($split - $origin) - $iin1 * ($window - $split))}]
     set capacitance [expr {abs($charge) / $vdd * 1e12}]
@@ -311,7 +345,7 @@ proc char::point_figures {point values vdd negative} {
     }
     set supplied [expr {-$vdd * ($qvdd - $ivdd0 * ($split - $origin) - $ivdd1 * ($window - $split))}]
     if {$out eq "rise"} {
-        set supplied [expr {$supplied - [dict get $point load] * 1e-12 * $vdd * $vdd}]
+        set supplied [expr {$supplied - [dict get $point load] * 1e-12 * ($yend - $ystart) * $vdd}]
     }
     dict create out $out delay $delay slew $slew capacitance $capacitance energy [expr {$supplied * 1e12}]
 }
@@ -573,12 +607,17 @@ proc char::main {arguments} {
     variable root
     variable slews
     variable loads
-    set usage "usage: tclsh char/char.tcl -corner CORNER -cell CELL -arc ARC \[-slews LIST -loads LIST -netlist FILE -folder DIR\]"
-    lassign [options $arguments [dict create -slews $slews -loads $loads -netlist {} -folder {}] \
-        {-corner -cell -arc -slews -loads -netlist -folder} {-corner -cell -arc} $usage] options rest
+    set usage "usage: tclsh char/char.tcl -corner CORNER -cell CELL -arc ARC \[-slews LIST -loads LIST -netlist FILE -folder DIR -step PS\]"
+    lassign [options $arguments [dict create -slews $slews -loads $loads -netlist {} -folder {} -step {}] \
+        {-corner -cell -arc -slews -loads -netlist -folder -step} {-corner -cell -arc} $usage] options rest
     if {[llength $rest]} {
         fail "unexpected words: $rest; $usage"
     }
+    set step [dict get $options -step]
+    if {$step ne {} && (![string is double -strict $step] || $step <= 0)} {
+        fail "the step $step is not a time in ps"
+    }
+    variable fixed_step $step
     set cell [dict get $options -cell]
     set corner [dict get $options -corner]
     set arc [dict get $options -arc]

@@ -88,7 +88,7 @@ proc char::arcs_at {cell name slew load} {
 }
 
 # The slowest delay of a cell's arcs, as a dict of delay (ps), related,
-# output and edge; empty without arcs
+# output, when and edge; empty without arcs
 proc char::slowest_arc {arcs} {
     set best {}
     foreach arc $arcs {
@@ -96,7 +96,7 @@ proc char::slowest_arc {arcs} {
             set delay [dict get $arc cell_$edge]
             if {$best eq {} || $delay > [dict get $best delay]} {
                 set best [dict create delay $delay related [dict get $arc related] \
-                    output [dict get $arc output] edge $edge]
+                    output [dict get $arc output] when [dict get $arc when] edge $edge]
             }
         }
     }
@@ -173,6 +173,15 @@ proc char::statetable_next {table vector name} {
 proc char::ps {value} { format %.1f $value }
 proc char::ratio {mine theirs} { format %.2f [expr {$mine / $theirs}] }
 
+# An energy in fJ; a value that rounds to nothing carries no sign
+proc char::fj {value} {
+    set text [format %.2f $value]
+    if {$text eq "-0.00"} {
+        return 0.00
+    }
+    return $text
+}
+
 # A simple table of reStructuredText; a first column may not be empty
 proc char::simple_table {header rows} {
     set all [linsert $rows 0 $header]
@@ -220,17 +229,18 @@ proc char::like_arc {arc kitarcs pins name kitname} {
             fail "datasheet: no kit pin stands for [dict get $arc $key] of $name"
         }
     }
+    set when [rename_pins [dict get $arc when] $pins]
     foreach candidate $kitarcs {
         if {[dict get $candidate related] eq [dict get $pins [dict get $arc related]] &&
                 [dict get $candidate output] eq [dict get $pins [dict get $arc output]] &&
-                [dict get $candidate when] eq {}} {
+                [dict get $candidate when] eq $when} {
             return $candidate
         }
     }
-    fail "datasheet: $kitname has no arc from [dict get $pins [dict get $arc related]] to [dict get $pins [dict get $arc output]]"
+    fail "datasheet: $kitname has no arc from [dict get $pins [dict get $arc related]] to [dict get $pins [dict get $arc output]][expr {$when eq {} ? {} : " when $when"}]"
 }
 
-proc char::datasheet_text {name libraries kit unjudged command} {
+proc char::datasheet_text {name libraries kit command} {
     variable sheet_slew
     variable sheet_load
     set cells [lmap library $libraries {sheet_cell $library $name}]
@@ -298,7 +308,7 @@ and ``fall_power``), which leaves out the load's CV\\ :sup:`2`.\n\n"
             foreach arc $corner_arcs {
                 foreach edge {rise fall} {
                     lappend rows [list [arc_label $arc] "output $edge" $corner [ps [dict get $arc cell_$edge]] \
-                        [ps [dict get $arc ${edge}_transition]] [format %.2f [dict get $arc ${edge}_power]]]
+                        [ps [dict get $arc ${edge}_transition]] [fj [dict get $arc ${edge}_power]]]
                 }
             }
         }
@@ -333,16 +343,11 @@ and ``fall_power``), which leaves out the load's CV\\ :sup:`2`.\n\n"
 points as $name, at [dict get $kit corner]. Ratios are $name over $kitname. The kit cell's area\
 is its Liberty ``area``, which is its LEF size.\n\n"
         set rows [list [list area "um\\ :sup:`2`" [format %.4g $area] [format %.4g $kitarea] [ratio $area $kitarea] {}]]
-        set missing {}
         foreach arc [lindex $arcs 0] {
             set kitarc [like_arc $arc $kitarcs $pins $name $kitname]
             set label [arc_label $arc]
             if {[dict get $kitarc related] ne [dict get $arc related] || [dict get $kitarc output] ne [dict get $arc output]} {
                 append label " ([dict get $kitarc related] to [dict get $kitarc output])"
-            }
-            if {"$kitname/[dict get $kitarc related]" in $unjudged} {
-                append label " (kit tables not judged)"
-                lappend missing [dict get $kitarc related]
             }
             foreach edge {rise fall} {
                 set mine [dict get $arc cell_$edge]
@@ -352,10 +357,6 @@ is its Liberty ``area``, which is its LEF size.\n\n"
             }
         }
         append text [simple_table [list quantity unit $name $kitname ratio "area times delay ratio"] $rows] \n
-        if {[llength $missing]} {
-            append text "signoff does not judge the kit cell's tables of the arcs from [join $missing {, }]: they miss ngspice\
-by more than 5 % between grid points and are left out of the library that it reads.\n\n"
-        }
     }
 
     # Plot
@@ -383,14 +384,15 @@ proc char::plot_svg {name typical kit command} {
         return {}
     }
     dict with slowest {}
-    set curves [list [list $name solid [timing_of $cell $name $related $output] cell_$edge]]
+    set curves [list [list $name solid [timing_of $cell $name $related $output $when] cell_$edge]]
     set like [like_of $name]
     if {[dict size $like]} {
         set kitname [dict get $like cell]
         set pins [dict get $like pins]
         set kitcell [sheet_cell $kit $kitname]
         lappend curves [list $kitname dashed \
-            [timing_of $kitcell $kitname [dict get $pins $related] [dict get $pins $output]] cell_$edge]
+            [timing_of $kitcell $kitname [dict get $pins $related] [dict get $pins $output] \
+                [rename_pins $when $pins]] cell_$edge]
     }
 
     # Points of every curve, in pF and ns
@@ -459,16 +461,17 @@ proc char::plot_svg {name typical kit command} {
     append svg "</svg>\n"
 }
 
-proc char::timing_of {cell name related output} {
+proc char::timing_of {cell name related output {when {}}} {
     if {![dict exists $cell pins $output]} {
         fail "datasheet: $name has no pin $output"
     }
     foreach timing [dict get $cell pins $output timings] {
-        if {[dict get $timing related_pin] eq $related && ![dict exists $timing when]} {
+        set other [expr {[dict exists $timing when] ? [dict get $timing when] : {}}]
+        if {[dict get $timing related_pin] eq $related && $other eq $when} {
             return $timing
         }
     }
-    fail "datasheet: $name has no arc from $related to $output"
+    fail "datasheet: $name has no arc from $related to $output[expr {$when eq {} ? {} : " when $when"}]"
 }
 
 # A step of 1, 2 or 5 times a power of ten that splits the range into at
@@ -486,7 +489,7 @@ proc char::nice_step {top} {
 }
 
 # LIBRARY TABLE
-proc char::library_text {libraries kit unjudged command} {
+proc char::library_text {libraries kit command} {
     variable sheet_slew
     variable sheet_load
     set corners [lmap library $libraries {dict get $library corner}]
@@ -499,13 +502,6 @@ by char/ at the same points, at [dict get $kit corner]; each ratio is ours over 
 of the slowest delays, and of area times slowest delay.\n\n"
     append text "signoff holds the kit-cell tables to ngspice (its arcs check) and to the kit's own typical\
 Liberty within a 10 % median (its reference check)"
-    if {[llength $unjudged]} {
-        append text ", except the arcs from [join [lmap entry $unjudged {
-            lassign [split $entry /] owner pin
-            string cat $pin " of " $owner
-        }] {, }]. Their tables miss ngspice by more than 5 % between grid points, so they are left out\
-of the library that signoff reads and neither check judges them; signoff/pending lists them with the figures"
-    }
     append text ".\n\n"
     set rows {}
     foreach name [dict keys [dict get [lindex $libraries 0] cells]] {
@@ -548,8 +544,8 @@ of the library that signoff reads and neither check judges them; signoff/pending
 
 # MAIN
 proc char::datasheet_main {arguments} {
-    set usage "usage: tclsh char/datasheet.tcl -typical LIB -slow LIB -kit LIB -out DIR \[-unjudged CELL/PIN,...\] CELL ..."
-    lassign [options $arguments [dict create -unjudged {}] {-typical -slow -kit -out -unjudged} \
+    set usage "usage: tclsh char/datasheet.tcl -typical LIB -slow LIB -kit LIB -out DIR CELL ..."
+    lassign [options $arguments [dict create] {-typical -slow -kit -out} \
         {-typical -slow -kit -out} $usage] options cells
     if {![llength $cells]} {
         fail "no cell is named; $usage"
@@ -557,18 +553,17 @@ proc char::datasheet_main {arguments} {
     set command "tclsh char/datasheet.tcl [join $arguments]"
     set libraries [lmap key {-typical -slow} {sheet_library [dict get $options $key]}]
     set kit [sheet_library [dict get $options -kit]]
-    set unjudged [split [dict get $options -unjudged] ,]
     set out [dict get $options -out]
     # Everything is made before anything is written
     set files [dict create]
     foreach name $cells {
-        dict set files [file join $out datasheets $name.rst] [datasheet_text $name $libraries $kit $unjudged $command]
+        dict set files [file join $out datasheets $name.rst] [datasheet_text $name $libraries $kit $command]
         set svg [plot_svg $name [lindex $libraries 0] $kit $command]
         if {$svg ne {}} {
             dict set files [file join $out datasheets $name.svg] $svg
         }
     }
-    dict set files [file join $out library.rst] [library_text $libraries $kit $unjudged $command]
+    dict set files [file join $out library.rst] [library_text $libraries $kit $command]
     dict for {path text} $files {
         write_file $path $text
     }

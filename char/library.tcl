@@ -11,8 +11,8 @@ namespace eval char {
     }
 
     # GRID AND THRESHOLDS
-    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} ;# ns
-    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}       ;# pF
+    variable slews {0.0186 0.04 0.0966 0.174 0.3294 0.6408 1.263 2.5074} ;# ns
+    variable loads {0.001 0.004 0.01 0.0234 0.039 0.0648 0.108 0.18 0.3} ;# pF
     variable thresholds {input 50 output 50 lower 20 upper 80}      ;# percent of swing
 
     variable cells [dict create]
@@ -176,17 +176,19 @@ proc char::like {ours kit pins ports} {
         dict set functions [dict get $pins $output] [rename_pins $function $pins]
     }
     set arcs [lmap arc [dict get $mine arcs] {
+        set kitarc [dict create related [dict get $pins [dict get $arc related]] \
+            output [dict get $pins [dict get $arc output]] sense [dict get $arc sense]]
         if {[dict get $arc when] ne {}} {
-            fail "$kit: the arc [dict get $arc name] of $ours has a when, which is not renamed"
+            dict set kitarc when [rename_pins [dict get $arc when] $pins]
+            dict set kitarc name [rename_arc [dict get $arc name] [dict get $arc related] [dict get $kitarc related]]
         }
-        dict create related [dict get $pins [dict get $arc related]] \
-            output [dict get $pins [dict get $arc output]] sense [dict get $arc sense] \
+        dict merge $kitarc [dict create \
             states [lmap state [dict get $arc states] {
                 dict map {pin level} $state {
                     set pin [dict get $pins $pin]
                     set level
                 }
-            }]
+            }]]
     }]
     cell $kit [dict create ports $ports kind logic \
         inputs [lmap pin [dict get $mine inputs] {dict get $pins $pin}] \
@@ -204,6 +206,14 @@ proc char::like_of {ours} {
         return {}
     }
     dict get $likes $ours
+}
+
+# An arc's name with its related pin's name swapped for the kit's
+proc char::rename_arc {name ours theirs} {
+    if {![string match ${ours}_* $name]} {
+        fail "the arc $name is not named after its related pin $ours"
+    }
+    return $theirs[string range $name [string length $ours] end]
 }
 
 # A function with its pin names mapped

@@ -1,8 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] library.tcl]
 
-namespace eval char {
-    variable delay_template delay_template_7x7
-    variable power_template energy_template_7x7
+# Template names carry the grid's size
+proc char::template {kind} {
+    variable slews
+    variable loads
+    return ${kind}_template_[llength $slews]x[llength $loads]
 }
 
 proc char::number {value} {
@@ -40,8 +42,8 @@ proc char::header_text {name corner command} {
     variable slews
     variable loads
     variable thresholds
-    variable delay_template
-    variable power_template
+    set delay_template [template delay]
+    set power_template [template energy]
     set conditions [corner $corner]
     set vdd [dict get $conditions vdd]
     set temp [dict get $conditions temp]
@@ -95,13 +97,11 @@ library ($name) \{
 "
 }
 
-# Arcs named in omitted have no timing or power group; their results still
-# give the pin capacitance
-proc char::cell_text {description area results leakage {omitted {}}} {
+proc char::cell_text {description area results leakage} {
     variable slews
     variable loads
-    variable delay_template
-    variable power_template
+    set delay_template [template delay]
+    set power_template [template energy]
     set name [dict get $description name]
     set kind [dict get $description kind]
     set text "  cell ($name) \{\n    area : [number $area];\n"
@@ -163,7 +163,7 @@ proc char::cell_text {description area results leakage {omitted {}}} {
             append text "      max_capacitance : [number [lindex $loads end]];\n      min_capacitance : [number [lindex $loads 0]];\n"
         }
         foreach result $results {
-            if {[dict get $result output] ne $pin || [dict get $result arc] in $omitted} continue
+            if {[dict get $result output] ne $pin} continue
             if {[dict get $result slews] ne $slews || [dict get $result loads] ne $loads} {
                 fail "$name: the result of arc [dict get $result arc] has another grid than the library's; run it again on the whole grid"
             }
@@ -228,14 +228,7 @@ proc char::check_result {result cell corner job} {
     }
 }
 
-# Arcs to leave out are named CELL/ARC, and each must be an arc of a merged cell
-proc char::merge {corner cells lef_pattern char_root {omit {}}} {
-    foreach entry $omit {
-        lassign [split $entry /] cell arc
-        if {$cell ni $cells || $arc ni [lmap item [dict get [describe $cell] arcs] {dict get $item name}]} {
-            fail "$entry, to be left out, is no arc of the cells $cells"
-        }
-    }
+proc char::merge {corner cells lef_pattern char_root} {
     set text {}
     foreach cell $cells {
         set description [describe $cell]
@@ -250,12 +243,7 @@ proc char::merge {corner cells lef_pattern char_root {omit {}}} {
             }
         }
         set area [lef_area [string map [list {{cell}} $cell] $lef_pattern] $cell]
-        set omitted [lmap entry $omit {
-            lassign [split $entry /] owner arc
-            if {$owner ne $cell} continue
-            set arc
-        }]
-        append text [cell_text $description $area $results $leakage $omitted]
+        append text [cell_text $description $area $results $leakage]
     }
     return $text
 }
@@ -263,10 +251,10 @@ proc char::merge {corner cells lef_pattern char_root {omit {}}} {
 # MAIN
 proc char::merge_main {arguments} {
     variable root
-    set usage "usage: tclsh char/merge.tcl -corner CORNER \[-lef PATTERN -char DIR -out FILE -name LIBRARY -omit CELL/ARC,...\] CELL ..."
+    set usage "usage: tclsh char/merge.tcl -corner CORNER \[-lef PATTERN -char DIR -out FILE -name LIBRARY\] CELL ..."
     set defaults [dict create -lef [file join $root build lef "{cell}.lef"] \
-        -char [file join $root build char] -out {} -name {} -omit {}]
-    lassign [options $arguments $defaults {-corner -lef -char -out -name -omit} -corner $usage] options cells
+        -char [file join $root build char] -out {} -name {}]
+    lassign [options $arguments $defaults {-corner -lef -char -out -name} -corner $usage] options cells
     if {![llength $cells]} {
         fail "no cell is named; $usage"
     }
@@ -280,8 +268,7 @@ proc char::merge_main {arguments} {
     if {$out eq {}} {
         set out [file join $root build lib $name.lib]
     }
-    set omit [split [dict get $options -omit] ,]
-    set body [merge $corner $cells [dict get $options -lef] [dict get $options -char] $omit]
+    set body [merge $corner $cells [dict get $options -lef] [dict get $options -char]]
     write_file $out "[header_text $name $corner "tclsh char/merge.tcl [join $arguments]"]$body\}\n"
     return $out
 }

@@ -230,12 +230,12 @@ through the decode and the subtract buffer of the low half to one select.
      - ngspice (ps)
    * - typ_1p20V_25C
      - QZ fall to TN[7] fall
-     - 669.5
+     - 675.7
      - 668.3
    * - slow_1p08V_125C
-     - QZ rise to TN[7] rise
-     - 1054.4
-     - 1001.0
+     - QZ fall to TN[7] fall
+     - 1058.5
+     - 1058.3
 
 The chain is INV_X1 (dec_qz), AOI21_X1 (dec_g), AOI21_X1 (dec_sub),
 BUF_X2 (buf_sub_lo, nine loads and 30.5 fF of wire) and AOI22_X1 (sel7).
@@ -250,8 +250,14 @@ each output, and the start port ramped over 0.0966 ns from 20 to 80 %.
 The operating point starts from the levels that the Tcl evaluation of the
 netlist settles to, so each C-element holds the state it would hold in
 the block. Each stage is measured on the edge that OpenSTA gives, so a
-swapped edge fails the measurement. The two agree within 0.2 % at the
-typical corner and 5.1 % at the slow one, per stage within 10 ps at typ.
+swapped edge fails the measurement. The two agree within 1.1 % at the
+typical corner and 0.1 % at the slow one, per stage within 15 ps at typ.
+These figures are from ``make block`` on 2026-12-23, on the Liberty of
+the 8 x 9 grid (``doc/characterisation.rst``). On the 7 x 7 grid OpenSTA
+gave 669.5 and 1054.4 ps, the slow path from QZ rising, and ngspice
+668.3 and 1001.0 ps. The stage that moved most at typ is dec_qz/Y (80.8
+to 86.9 ps): its 12.9 fF lies in the first load interval of the 7 x 7
+grid, where those tables read low.
 The tests ``path-1.1`` and ``path-1.2`` hold them within 10 % on each
 build. The bench refuses a path through a C-element, whose state it does
 not preset, and the wires carry no resistance; neither matters for this
@@ -266,23 +272,23 @@ path.
      - ngspice
    * - dec_qz/Y
      - rise
-     - 80.8
+     - 86.9
      - 85.0
    * - dec_g/Y
      - fall
-     - 170.0
+     - 176.0
      - 168.9
    * - dec_sub/Y
      - rise
-     - 289.8
+     - 295.8
      - 281.2
    * - buf_sub_lo/Y
      - rise
-     - 487.1
+     - 491.4
      - 477.2
    * - sel7/Y
      - fall
-     - 668.3
+     - 674.4
      - 668.3
 
 Tap ties

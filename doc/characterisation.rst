@@ -16,9 +16,9 @@ point for point.
      - ``typ_1p20V_25C`` (mos_tt, 1.20 V, 25 C) and ``slow_1p08V_125C``
        (mos_ss, 1.08 V, 125 C)
    * - input slew index
-     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns
+     - 0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns
    * - load index
-     - 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF
+     - 0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF
    * - delay
      - 50 % of the input to 50 % of the output
    * - slew
@@ -33,7 +33,7 @@ Runs
 
 Every arc is one ngspice process with one thread (``set num_threads=1`` in
 the deck), in its own folder ``build/char/CORNER/CELL/ARC``. The deck loads
-the models once and loops over the 49 grid points with ``alter`` on the load
+the models once and loops over the 72 grid points with ``alter`` on the load
 capacitor and on the input source, never ``reset``, which would reload the
 deck. Leakage is a second job of each cell (``build/char/CORNER/CELL/leakage``).
 Make runs the jobs in parallel, so ``make -j`` shares the cores among them.
@@ -63,6 +63,9 @@ Make runs the jobs in parallel, so ``make -j`` shares the cores among them.
    * - ``char/datasheet.tcl``
      - the datasheets, their plots and ``doc/library.rst``, from the
        committed Liberty files and the kit-cell Liberty
+   * - ``char/between.tcl``
+     - each arc run again at the middle of every grid interval and its
+       tables compared there, ``make between``
 
 Figures
 -------
@@ -72,6 +75,13 @@ Figures
   so a state that is missing or does not switch the output fails the
   description. At each grid point the table takes the delay of the slowest
   state and the slew of that same state.
+- Where more than one side state lets an input through (B of AOI21_X1 and
+  OAI21_X1, every input of AOI22_X1), the input has one arc for each
+  state, with a ``when``, as the kit's own Liberty has. The states' delays
+  cross while their slews differ: at 1 fF and 1.1 ns, B of sg13g2_a21oi_1
+  falls in 116.8 ps with A1 and A2 low and in 116.7 ps with A1 high, and
+  the output slews are 135.9 and 168.0 ps. A single table of the slowest
+  state jumped between the two and read 10.7 % low between grid points.
 - Pin capacitance is the charge that the input source delivers during its
   edge, over the swing, with the static input current taken off. The pin's
   figure is the mean over every point and state, and its range the least
@@ -80,13 +90,126 @@ Figures
   every source, because an input held high feeds the gate leakage of the
   devices that it drives. The cell's figure is the mean of the states.
 - Energy is the supply charge times VDD over the run, less the static
-  current before and after the input edge, and less C VDD^2 of the load on
-  a rising output.
+  current before and after the input edge, and, on a rising output, less
+  the charge that the load took by the run's end times VDD.
 
 A run fails when ngspice fails, when a measure fails or prints anything but
-a number, when a point is missing, or when the output does not start within
-10 % of its rail or end within 2 % of the other one. The window after the
-ramp is 3 ns plus 40 ns for each pF of load.
+a number, when a point is missing, when the output does not start within
+10 % of its rail or end within 2 % of the other one, or when the operating
+point at the final levels puts it more than 2 % from that rail. The window
+after the ramp is 3 ns plus 40 ns for each pF of load, and a run that has
+not settled by then fails.
+
+Time step
+---------
+
+The step limit of a point is a twentieth of the output edge that the point
+is expected to make, kept between 0.5 and 20 ps. The expected edge (20 to
+80 %) is 7 ps, plus 1.4 ps for each fF of load, plus 2 % of the input
+slew, a little below the fastest edge that any of our cells or the kit
+cells made at each point of the 7 x 7 grid. The truncation-error tolerance
+is tightened from ngspice's default of 7 to 1 (``trtol``), so that ngspice
+takes short steps where the waveforms bend even when the limit is coarse.
+Each run stops once the input edge is over and the output is within 0.5 %
+of its new rail (an ngspice ``stop when``), so the fine steps cover the
+edges and not the quiet tail of the window. The static currents after the
+edge, which the capacitance and energy take off, come from an operating
+point at the final input levels that the deck runs before each point,
+because a run now ends before its currents are static.
+
+The old rule gave a 1 ps step at every load up to 11.25 fF and at every
+load of the fastest slew, over the whole window. Against a reference run
+with a fixed 0.2 ps step (``tclsh char/char.tcl ... -step 0.2``) on the
+72 points of INV_X1 A and NOR4_X1 A at typ_1p20V_25C, the new rule's
+delays are within 0.18 % (1.3 ps), its slews within 0.13 % (0.25 ps), its
+pin capacitance within 0.22 %, its rising-output energy within 3.0 % and
+its falling-output energy, which is near zero, within 0.01 fJ. The energy
+is the least exact, because at a heavy load the internal energy is the
+small difference between the supply's energy and the load's. These runs
+were made on 2026-12-23 on the sources of the commit that moved the grid.
+
+.. list-table:: CPU of one arc, one ngspice process, typ_1p20V_25C
+   :header-rows: 1
+
+   * - arc
+     - 7 x 7 grid, 1 ps rule (49 points)
+     - 8 x 9 grid, this rule (72 points)
+   * - INV_X1 A to Y
+     - 7.9 s
+     - 2.3 s
+   * - NOR4_X1 A to Y
+     - 30.6 s
+     - 8.6 s
+
+The figures are user plus system time of ``tclsh char/char.tcl`` on the
+same extracted netlists, one run after the other on an idle 8-core
+machine on 2026-12-23, the old rule from a checkout of commit d90b775. A
+second pair of runs gave 10.1 and 2.3 s, and 32.0 and 9.2 s. The whole
+characterisation, our cells at both corners and the kit cells at
+typ_1p20V_25C, took 39.4 min of CPU in 101 runs before (5 min 6 s on
+8 cores) and 13.8 min in 137 runs after (1 min 55 s). It has more runs
+after because of the per-state arcs below.
+
+Grid between its points
+-----------------------
+
+A timing tool reads a table between its points far more often than on
+them, so every delay and slew table must hold there too. ``make between``
+runs every arc of our cells at both corners and of the kit cells at
+typ_1p20V_25C again at the middle of every grid interval in slew and in
+load, reads the tables there as a timing tool does (linear in slew and in
+load between the four entries around), and writes each table's worst
+error to ``build/between/report.txt``. Its bar is ``signoff``'s for
+between points, 5 % or 2 ps. ``signoff``'s own check on our tables is
+``signoff/models.toml`` (below); ``make between`` judges nothing in CI and
+is run to place the points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - grid
+     - middles past the bar
+     - where
+   * - kit's 7 x 7
+     - 661
+     - all at 12.2 fF, the middle of 1 to 23.4 fF: 11 to 14 % low at
+       slow input slews, up to 8 % high at the fastest
+   * - loads 4 and 10 fF added
+     - 74
+     - 66 at 57.6 ps, the middle of 18.6 to 96.6 ps, at 2.5 and 7 fF, up
+       to 10.7 % high; 8 in fall slews where two side states tie
+   * - slew 40 ps added, per-state arcs
+     - 0
+     - worst 5.1 % (1.6 ps) at 68.3 ps and 2.5 fF
+
+Each point is where the measured misses put it:
+
+- 4 and 10 fF: at a light load the output edge still follows a slow
+  input, so the delay rises steeply with the first femtofarads and then
+  settles to the cell's drive (INV_X1 at slow_1p08V_125C and 2.5 ns: 183,
+  319, 524 and 735 ps at 1, 4.5, 12.2 and 23.4 fF). Two points spaced by
+  about 2.5 times leave every middle of the first intervals within 3.9 %.
+  Read by hand off the same runs, one point at 8 fF would leave 5.3 % at
+  4.5 fF.
+- 40 ps: up to about 30 ps of input slew the output edge is set by the
+  cell alone, and beyond it grows with the input (INV_X1's fall slew at
+  1 fF, slow_1p08V_125C: 16.5, 16.7, 18.0, 19.9 and 31.0 ps at 18.6, 30,
+  40, 50 and 96.6 ps). A line from 18.6 to 96.6 ps cuts across that knee.
+
+The curves in these two points are from runs of ``char/char.tcl`` with
+``-slews`` and ``-loads`` on 2026-12-23.
+- No slew point between 0.6408 and 2.5074 ns: the misses at 1885 ps were
+  the first load interval's, and with 4 and 10 fF the columns there are
+  within 3.9 %.
+
+0.0966 ns and 0.0234 pF stay grid points, because the datasheets, the
+specify delays and the kit comparison are read there. The middle figures
+are from ``make between`` on 2026-12-23, on the sources of the commit
+that moved the grid. As a second simulation of one figure, the 7 x 7
+report gave NAND4_X1 A to Y output rise at 1885 ps and 12.2 fF as 299.0
+ps in the table against 337.6 ps in ngspice (-11.4 %), and ``signoff``'s
+arcs check in kind ``models`` on the same tables 299.1 against 337 ps
+(-11.3 %).
 
 State-holding cells
 -------------------
@@ -132,10 +255,15 @@ Results
 -------
 
 Figures at 0.0966 ns and 0.0234 pF, read from the Liberty files that
-``make all`` built on 2026-12-22 from the sources of commit e0a0c9c and
-that are committed there in ``lib/``, in ps, fF and pW. Each delay and slew
-is the greatest over the cell's arcs, and the input capacitance is that of
-the heaviest pin.
+``make all`` built on 2026-12-23 on the 8 x 9 grid, from the sources of
+the commit that moved the grid, and that are committed there in
+``lib/``, in ps, fF and pW. Each delay and slew is the greatest over the
+cell's arcs, and the input capacitance is that of the heaviest pin. Against
+the 7 x 7 grid's files the delays are the same to 0.1 ps. The pin
+capacitances are 0.01 fF lower, because a run now ends before the tail of
+the Miller current, and AOI22_X1's fall slew is 5.5 ps (typ) and 8.9 ps
+(slow) higher, because each of its side states now has its own table and
+the greatest is that of a state that was not the slowest.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +282,7 @@ the heaviest pin.
      - 108.8
      - 104.0
      - 83.7
-     - 2.93
+     - 2.92
      - 55.2
    * - INV_X1
      - slow
@@ -162,7 +290,7 @@ the heaviest pin.
      - 153.9
      - 160.0
      - 137.6
-     - 2.82
+     - 2.81
      - 292.2
    * - BUF_X2
      - typ
@@ -178,7 +306,7 @@ the heaviest pin.
      - 180.6
      - 111.5
      - 96.1
-     - 2.50
+     - 2.49
      - 654.0
    * - AOI21_X1
      - typ
@@ -186,7 +314,7 @@ the heaviest pin.
      - 174.9
      - 220.9
      - 165.1
-     - 3.11
+     - 3.10
      - 99.1
    * - AOI21_X1
      - slow
@@ -194,7 +322,7 @@ the heaviest pin.
      - 269.9
      - 343.0
      - 273.2
-     - 3.00
+     - 2.99
      - 418.2
    * - OAI21_X1
      - typ
@@ -202,7 +330,7 @@ the heaviest pin.
      - 176.3
      - 225.8
      - 162.4
-     - 3.16
+     - 3.15
      - 99.4
    * - OAI21_X1
      - slow
@@ -217,7 +345,7 @@ the heaviest pin.
      - 227.9
      - 183.5
      - 232.0
-     - 173.2
+     - 178.7
      - 3.22
      - 118.6
    * - AOI22_X1
@@ -225,8 +353,8 @@ the heaviest pin.
      - 341.7
      - 284.2
      - 359.5
-     - 286.5
-     - 3.11
+     - 295.4
+     - 3.10
      - 535.7
    * - NAND4_X1
      - typ
@@ -234,7 +362,7 @@ the heaviest pin.
      - 304.7
      - 121.5
      - 319.1
-     - 3.11
+     - 3.10
      - 76.2
    * - NAND4_X1
      - slow
@@ -258,7 +386,7 @@ the heaviest pin.
      - 173.3
      - 701.4
      - 160.5
-     - 3.00
+     - 2.99
      - 431.5
    * - C2_X1
      - typ
@@ -266,7 +394,7 @@ the heaviest pin.
      - 194.9
      - 115.0
      - 98.4
-     - 5.28
+     - 5.27
      - 183.3
    * - C2_X1
      - slow
@@ -274,7 +402,7 @@ the heaviest pin.
      - 295.1
      - 178.6
      - 161.8
-     - 5.09
+     - 5.08
      - 791.2
 
 INV_X1 at Wn 0.68 and Wp 1.10 um gives 117.0 ps rise and 108.8 ps fall at
@@ -291,12 +419,32 @@ Checks
 ``signoff`` simulates our tables again (delay and slew at one grid point and
 at sharp bends, pin capacitance, leakage states and energy) and compares the
 Liberty and Verilog functions with the transistors, so we do not test those
-figures ourselves. ``tests/char.test`` covers what it does not: the grid
+figures ourselves. ``signoff/models.toml`` (kind ``models``) runs the same
+checks on our typical and slow Liberty files with each cell's netlist from
+``signoff extract``, and its arcs check also reads each table at one point
+between grid points. It lists every cell of the library, TAP and the fills
+with the rails bench, from ``signoff/rails.toml``, which
+``signoff/stageslice.toml`` includes as well. ``make check`` runs it after
+the other two, and on the 8 x 9 grid it passes (661 of 661 arcs items).
+
+``tests/char.test`` covers what ``signoff`` does not: the grid
 limits, the settling and window limits of a point, the hand figures of one
 point, the choice of the slowest side state in both orders, missing and
 garbled ngspice output, missing and incomplete results, the Liberty reader
 on garbled and truncated files, and that each committed specify delay is
-the typical table's entry at the point above, rise first. For the
+the typical table's entry at the point above, rise first, a conditional
+path that of its ``when``. For the time step they cover the hand figure of
+one point, the 0.5 and 20 ps limits, the stop of each run and the
+operating point at the final levels in the deck, a final level just over
+2 % off its rail, and the hand figures of a run that ends with the output
+1 % short of its rail. ``tests/between.test`` covers the middles, the
+reading of a table between its points by hand (and with slew and load
+swapped), the worst middle in both orders, a middle just inside and just
+past 5 % and 2 ps, and missing and garbled results. In
+``tests/datasheet.test`` the datasheet point of INV_X1 and NAND4_X1, as
+the datasheets and the specify delays read it, may move by 1 % at most
+from the 7 x 7 grid's figures (``tests/cases/char/sheet_point_7x7.txt``),
+so a reader that took the entry by its place in the table would fail. For the
 C-element they cover the side state of each edge, the preset that the deck
 applies before the edge, the states that the hold run visits, a held level
 just inside and just outside 2 % of either rail, a short and a garbled hold
@@ -319,33 +467,15 @@ holds only these cells. Their area is the kit LEF's size.
 
 ``signoff run signoff/kitref.toml`` (kind ``models``) holds the kit-cell
 tables to ngspice (arcs) and to the kit's own typical Liberty (reference).
-On the whole kit-cell library its reference median was 3.1 %, within the
-10 % bar, and its arcs check missed six items in four arcs, all between
-grid points at 12.2 fF, the middle of the first load interval (1 to
-23.4 fF): sg13g2_o21ai_1 A2, sg13g2_a22oi_1 B2, sg13g2_nand4_1 A and
-sg13g2_nor4_1 D, by 6.1 to 11.7 %. In kind ``models`` such a miss cannot
-be pending, so ``make kitref`` also writes a copy that leaves out the
-timing and power groups of those four arcs (``merge.tcl -omit``, the pin
-capacitance stays), ``build/kitref/judged/``, and that copy is what
-``signoff/kitref.toml`` reads. ``signoff/pending`` lists each left-out arc
-with its figures. On the copy the run ends ``SIGNOFF PASS``: logic,
-liberty, arcs (181 of 181 items) and reference (median 3.09 %) pass. These
-figures are from ``make check`` in the working tree, on the sources of
-the commit that added the kit cells. The datasheets read the whole library,
-and say which kit arcs no check judged.
-
-The kit cells show a weakness of the grid, not of the characteriser: a
-table is right at every grid point and reads low in the first load
-interval. A probe of the same kind over our own typical library (a
-``models`` configuration on our extracted netlists, run once and not
-committed) missed the same bar ten times, all at 12.2 fF, the worst
-NAND4_X1 A to Y output rise at 1885 ps, 299.1 ps in the table against
-337 ps in ngspice (-11.3 %). ``signoff`` does not check between grid
-points for kind ``cells``, so this stands in ``signoff/pending`` as a
-project row. A load point at 12.2 fF alone left misses of 5.6 to 7.5 %
-at 6.6 fF on the kit cells; more points at low load are the fix, and
-they cost characterisation time that is to be weighed against the CI
-budget of the macros.
+On the 7 x 7 grid its arcs check missed six items in four arcs, all at
+12.2 fF between grid points, and those arcs were left out of a judged
+copy. On the 8 x 9 grid, with the kit cells' B1 of sg13g2_a21oi_1 and
+sg13g2_o21ai_1 and every input of sg13g2_a22oi_1 split by side state as
+ours are, the whole kit-cell library passes: logic, liberty, arcs (309 of
+309 items) and reference (median 4.01 % over 9216 entries, against 3.09 % on
+the 7 x 7 grid, whose points hold no load between the kit's own points at
+1 and 23.4 fF), from ``make check`` on
+2026-12-23 in the working tree of the commit that moved the grid.
 
 Datasheets
 ----------

@@ -197,6 +197,36 @@ First review
        caught by ``routed:lvs`` in every run. The other two were tried
        once in a copy, and the routed LVS caught both (``doc/block.rst``),
        so the three rows have left ``signoff/pending``.
+   * - R21
+     - The characteriser stepped at 1 ps at every load up to 11.25 fF, and at
+       every load of the fastest slew, over the whole window with its quiet
+       tail. New light-load points would have cost about 44 % more CPU, and
+       the dynamic cells, at about 13 times an inverter for each point,
+       would not fit the CI budget.
+     - high
+     - The step is a twentieth of the output edge expected at each point,
+       ngspice's truncation tolerance is tightened, and each run stops once
+       the output has settled, with the static currents after the edge
+       from an operating point. The dynamic cells' own budget (10 minutes
+       on 2 cores) comes with step 4.
+     - One arc on the 8 x 9 grid against one on the 7 x 7 grid: INV_X1 A
+       2.3 s against 7.9 s, NOR4_X1 A 8.6 s against 30.6 s, and the whole
+       characterisation 13.8 against 39.4 min of CPU
+       (``doc/characterisation.rst``); the 2-core clean-clone CI time in
+       ``doc/flow.rst``. The dynamic cells' time is not yet measured.
+   * - R22
+     - A ``models`` configuration that lists only the cells with arcs fails
+       its liberty check, so the tie, tap and fill cells cannot be left out,
+       and in kind ``models`` a miss between grid points cannot be pending.
+     - medium
+     - ``signoff/models.toml`` lists every cell of the library, TAP and the
+       fills with the rails bench from ``signoff/rails.toml``, which the
+       library's configuration includes too. The grid gained points until
+       no table misses, so no cell is left out of a judged copy. Steps 4a
+       and 4b add their cells.
+     - ``signoff run signoff/models.toml`` in ``make check`` on each
+       landing: SIGNOFF PASS, 661 of 661 arcs items, 92 of 92 liberty
+       items, in this change's run.
 
 Second review
 -------------

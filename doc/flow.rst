@@ -5,8 +5,8 @@ CI runs ``.ci/run`` in a fresh clone, which calls ``make check``: the
 layouts and extracted netlists, the characterisation of both corners with
 the Liberty files and Verilog models, the seven kit cells and their
 Liberty, the datasheets, the routed block, the tcltest suite, then
-``signoff run`` on ``signoff/stageslice.toml`` and on
-``signoff/kitref.toml``.
+``signoff run`` on ``signoff/stageslice.toml``, ``signoff/kitref.toml``
+and ``signoff/models.toml``.
 
 A clean clone of main at commit b97ac7c (the routed block added), run with
 ``bash .ci/run`` on 2026-12-22 with an empty HOME, ``CI=true`` and

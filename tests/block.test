@@ -129,7 +129,7 @@ test path-3.1 {the trimmed report gives every pin with its cell and edge} -body 
     set pins [report typ.rpt]
     list [lmap pin $pins {list [dict get $pin pin] [dict get $pin kind] [dict get $pin edge]}] \
         [dict get [lindex $pins 0] time] [dict get [lindex $pins end] time]
-} -result {{{QZ in fall} {dec_qz/A INV_X1 fall} {dec_qz/Y INV_X1 rise} {dec_g/A2 AOI21_X1 rise} {dec_g/Y AOI21_X1 fall} {dec_sub/A1 AOI21_X1 fall} {dec_sub/Y AOI21_X1 rise} {buf_sub_lo/A BUF_X2 rise} {buf_sub_lo/Y BUF_X2 rise} {sel7/A1 AOI22_X1 rise} {sel7/Y AOI22_X1 fall} {{TN[7]} out fall}} 0.0000 0.6695}
+} -result {{{QZ in fall} {dec_qz/A INV_X1 fall} {dec_qz/Y INV_X1 rise} {dec_g/A2 AOI21_X1 rise} {dec_g/Y AOI21_X1 fall} {dec_sub/A1 AOI21_X1 fall} {dec_sub/Y AOI21_X1 rise} {buf_sub_lo/A BUF_X2 rise} {buf_sub_lo/Y BUF_X2 rise} {sel7/A1 AOI22_X1 rise} {sel7/Y AOI22_X1 fall} {{TN[7]} out fall}} 0.0000 0.6757}
 
 test path-3.2 {the stages are the output pins of the path's cells} -body {
     lmap stage [block::stages [report typ.rpt]] {

@@ -21,7 +21,8 @@ proc point {edge args} {
 
 proc values {args} {
     dict merge {tin 1.305e-10 tout 2.505e-10 tearly 2.0e-10 tlate 3.0e-10 qin -2.88e-15
-        qvdd -1e-15 iin0 0 iin1 0 ivdd0 0 ivdd1 0 ystart 1.2 yend 0} $args
+        qvdd -1e-15 iin0 0 iin1 0 ivdd0 0 ivdd1 0 ystart 1.2 yend 0 yfinal 0
+        tend 4.147e-9} $args
 }
 
 proc rounded {figures} {
@@ -66,10 +67,10 @@ test char-2.1 {a falling output gives the hand figures} -body {
 test char-2.2 {a rising output is charged for its load's CV2} -body {
     set charge [expr {-(0.0234e-12 * 1.44 + 1e-15) / 1.2}]
     rounded [char::point_figures [point fall] \
-        [values ystart 0 yend 1.2 qin 2.88e-15 qvdd $charge] 1.2 1]
+        [values ystart 0 yend 1.2 yfinal 1.2 qin 2.88e-15 qvdd $charge] 1.2 1]
 } -result {out rise delay 0.12 slew 0.1 capacitance 0.0024 energy 0.001}
 
-test char-2.3 {an output within 2 % of the rail at the window's end passes} -body {
+test char-2.3 {an output within 2 % of the rail at the run's end passes} -body {
     dict get [char::point_figures [point rise] [values yend 0.0239] 1.2 1] delay
 } -match glob -result {0.12*}
 
@@ -88,6 +89,62 @@ test char-2.6 {an edge that ends 1 ps past the window fails} -body {
 test char-2.7 {an input charge of the wrong sign fails} -body {
     char::point_figures [point rise] [values qin 2.88e-15] 1.2 1
 } -returnCodes error -match glob -result {*gives a charge of*}
+
+test char-2.8 {an operating point at the final levels just over 2 % off the rail fails} -body {
+    char::point_figures [point rise] [values yfinal 0.0241] 1.2 1
+} -returnCodes error -match glob -result {*final levels puts the output at 0.0241 V*}
+
+# A run stopped with the output at 1.19 V has given the load 1.19 V of
+# charge, and 1 fC more went elsewhere: 1.2 fJ.
+test char-2.9 {a rising output is charged for what its load took by the run's end} -body {
+    set charge [expr {-(0.0234e-12 * 1.19 + 1e-15)}]
+    dict get [rounded [char::point_figures [point fall] \
+        [values ystart 0 yend 1.19 yfinal 1.2 qin 2.88e-15 qvdd $charge] 1.2 1]] energy
+} -result 0.0012
+
+# 10 nA of static input current after the edge over the 2 ns from the
+# input's middle to the run's end: 2.88 + 0.02 fC over 1.2 V
+test char-2.10 {the static current after the edge counts to the run's end} -body {
+    dict get [rounded [char::point_figures [point rise] [values iin1 1e-8 tend 2.1305e-9] 1.2 1]] capacitance
+} -result 0.00241667
+
+# STEP
+# At 0.0966 ns and 23.4 fF the expected edge is 7 + 32.76 + 1.932 ps.
+test char-2.11 {the step is a twentieth of the expected edge} -body {
+    format %.4f [char::step 0.0966 0.0234]
+} -result 2.0846
+
+test char-2.12 {the step is no finer than 0.5 ps and no coarser than 20 ps} -body {
+    list [char::step 0.0186 0.001] [char::step 2.5074 0.3]
+} -result {0.5 20.0}
+
+test char-2.15 {a step that is no time fails} -body {
+    char::main {-corner typ_1p20V_25C -cell INV_X1 -arc A -step 0}
+} -returnCodes error -match glob -result {*the step 0 is not a time in ps}
+
+test char-2.16 {a fixed step stands at every point} -body {
+    set char::fixed_step 0.2
+    list [char::step 0.0186 0.001] [char::step 2.5074 0.3]
+} -cleanup {
+    set char::fixed_step {}
+} -result {0.2 0.2}
+
+test char-2.13 {each run stops once the output is within 0.5 % of its rail, after the input edge} -body {
+    set description [char::describe INV_X1]
+    set arc [lindex [dict get $description arcs] 0]
+    set points [char::schedule $description $arc typ_1p20V_25C 0.0966 0.0234]
+    set netlist [makeFile ".subckt INV_X1 A Y VDD VSS\n.ends INV_X1" inv_stop.spice $scratch]
+    regexp -all -inline -line {^  stop .*$} [char::arc_deck $description $arc typ_1p20V_25C $netlist $points]
+} -result {{  stop when time gt $ends[$k] when v(Y) lt 0.006} {  stop when time gt $ends[$k] when v(Y) gt 1.194}}
+
+test char-2.14 {the static currents after the edge come from an operating point at the final levels} -body {
+    set description [char::describe INV_X1]
+    set arc [lindex [dict get $description arcs] 0]
+    set points [char::schedule $description $arc typ_1p20V_25C 0.0966 0.0234]
+    set netlist [makeFile ".subckt INV_X1 A Y VDD VSS\n.ends INV_X1" inv_op.spice $scratch]
+    set deck [char::arc_deck $description $arc typ_1p20V_25C $netlist $points]
+    regexp -all -inline -line {^  (?:alter @vA.*|op|tran .*)$} $deck
+} -result {{  alter @vA[pwl] = [ 0 1.20 1n 1.20 ]} {  op} {  alter @vA[pwl] = [ 0 0 0.05n 0 $ends[$k] 1.20 ]} {  tran $steps[$k] $stops[$k]} {  alter @vA[pwl] = [ 0 0 1n 0 ]} {  op} {  alter @vA[pwl] = [ 0 1.20 0.05n 1.20 $ends[$k] 0 ]} {  tran $steps[$k] $stops[$k]}}
 
 # SLOWEST SIDE STATE
 test char-3.1 {the slowest state is picked at each point} -body {
@@ -180,11 +237,15 @@ test char-5.4 {an unknown corner fails} -body {
 } -returnCodes error -match glob -result {*no corner nokit_typ*}
 
 # KIT CELLS LIKE OURS
-test char-5.5 {a kit cell takes our function and side states with its own pin names} -body {
+test char-5.5 {a kit cell takes our function, arcs, whens and side states with its own pin names} -body {
     set kit [char::describe sg13g2_a21oi_1]
     list [dict get $kit function Y] [lmap arc [dict get $kit arcs] {dict get $arc name}] \
-        [dict get [lindex [dict get $kit arcs] 2] states]
-} -result [list {!((A1&A2)|B1)} {A1 A2 B1} {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}]
+        [lmap arc [lrange [dict get $kit arcs] 2 end] {list [dict get $arc when] [dict get $arc states]}]
+} -result [list {!((A1&A2)|B1)} {A1 A2 B1_00 B1_01 B1_10} {{!A1&!A2 {{A1 0 A2 0}}} {!A1&A2 {{A1 0 A2 1}}} {A1&!A2 {{A1 1 A2 0}}}}]
+
+test char-5.9 {an arc with a when must be named after its related pin} -body {
+    char::rename_arc X_00 B B1
+} -returnCodes error -match glob -result {*the arc X_00 is not named after its related pin B}
 
 test char-5.6 {a like kit cell with one of our pins unmapped fails} -body {
     char::like AOI21_X1 nokit_a21oi {A1 A1 A2 A2 Y Y} {Y A1 A2 B1 VDD VSS}
@@ -211,17 +272,10 @@ test char-6.3 {a result of another corner fails} -body {
     char::check_result {cell INV_X1 corner slow_1p08V_125C arc A} INV_X1 typ_1p20V_25C A
 } -returnCodes error -match glob -result {*names corner slow_1p08V_125C}
 
-test char-6.4 {an arc to leave out that the cell lacks fails} -body {
-    char::merge typ_1p20V_25C INV_X1 [file join $root build lef {{cell}.lef}] [file join $root build char] {INV_X1/B}
-} -returnCodes error -match glob -result {*INV_X1/B, to be left out, is no arc*}
-
-# The kit's NAND4 without its A arc, from the results that make kitref left
-test char-6.5 {a left-out arc loses its timing and power, and its pin keeps a capacitance} -body {
-    set lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
-    set text [char::merge typ_1p20V_25C sg13g2_nand4_1 $lef [file join $root build kitref char] {sg13g2_nand4_1/A}]
-    list [regexp -all {related_pin : "A"} $text] [regexp -all {related_pin : "B"} $text] \
-        [regexp {pin \(A\) \{\s*direction : input;\s*capacitance : [0-9.e-]+;} $text]
-} -result {0 2 1}
+test char-6.4 {the templates are named by the grid's size} -body {
+    set text [char::header_text nokit_typ typ_1p20V_25C test]
+    regexp -all -inline {\w+_template \(\w+\)} $text
+} -result {{lu_table_template (delay_template_8x9)} {power_lut_template (energy_template_8x9)}}
 
 # LIBERTY
 proc small {{file small.lib}} {
@@ -298,7 +352,7 @@ test char-8.4 {a cell missing from the Liberty fails} -body {
 } -returnCodes error -match glob -result {*has no cell TIEHI}
 
 # Each committed delay is the typical table's entry at the kit point,
-# output rise first.
+# output rise first, and a conditional path takes the arc of its when.
 test char-8.5 {the committed models hold the typical tables at the point} -body {
     set library [liberty::read [file join $root lib stageslice_typ_1p20V_25C.lib]]
     set problems {}
@@ -308,22 +362,29 @@ test char-8.5 {the committed models hold the typical tables at the point} -body 
         set handle [open $path]
         set text [read $handle]
         close $handle
-        foreach {- related output rise fall} [regexp -all -inline -line \
-                {^\s*\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);} $text] {
+        foreach {- condition related output rise fall} [regexp -all -inline -line \
+                {^\s*(?:if \((.*)\) )?\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);} $text] {
             incr count
+            set found 0
             foreach timing [dict get [liberty::cell_named $library $name] pins $output timings] {
                 if {[dict get $timing related_pin] ne $related} continue
+                set when [expr {[dict exists $timing when] ? [char::verilog_condition [dict get $timing when]] : {}}]
+                if {$when ne $condition} continue
+                incr found
                 foreach table {cell_rise cell_fall} printed [list $rise $fall] {
                     set wanted [format %.3f [liberty::entry [dict get $timing tables $table] 0.0966 0.0234]]
                     if {$printed ne $wanted} {
-                        lappend problems "$name $related $table $printed $wanted"
+                        lappend problems "$name $related $condition $table $printed $wanted"
                     }
                 }
+            }
+            if {$found != 1} {
+                lappend problems "$name $related $condition matches $found arcs"
             }
         }
     }
     list $count $problems
-} -result {22 {}}
+} -result {34 {}}
 
 # STATE-HOLDING CELLS
 proc c2_netlist {} {
@@ -356,13 +417,13 @@ test char-9.2 {B is set from the forcing levels before A moves} -body {
         [char::preset_levels [char::describe C2_X1] [c2_arc A] {B 0 IQ 1} fall]
 } -result {{B {0 1}} {B {1 0}}}
 
-test char-9.3 {the arc deck moves B during the preset, before A's edge} -body {
+test char-9.3 {the arc deck holds A and B at their final levels for the operating point, then moves B during the preset, before A's edge} -body {
     set points [char::schedule [char::describe C2_X1] [c2_arc A] typ_1p20V_25C 0.0966 0.0234]
     set deck [char::arc_deck [char::describe C2_X1] [c2_arc A] typ_1p20V_25C [c2_netlist] $points]
-    list [regexp -all -inline -line {^alter @vB.*$} $deck] \
+    list [regexp -all -inline -line {^\s*alter @vB.*$} $deck] \
         [regexp -all -inline -line {^  alter @vA.*$} $deck] \
         [llength [regexp -all -inline -line {td=1.0n} $deck]]
-} -result {{{alter @vB[pwl] = [ 0 1.2 0.1n 1.2 0.2n 0 ]} {alter @vB[pwl] = [ 0 0 0.1n 0 0.2n 1.2 ]}} {{  alter @vA[pwl] = [ 0 1.20 1.05n 1.20 $ends[$k] 0 ]} {  alter @vA[pwl] = [ 0 0 1.05n 0 $ends[$k] 1.20 ]}} 8}
+} -result {{{  alter @vB[pwl] = [ 0 0 1n 0 ]} {  alter @vB[pwl] = [ 0 1.2 0.1n 1.2 0.2n 0 ]} {  alter @vB[pwl] = [ 0 1.2 1n 1.2 ]} {  alter @vB[pwl] = [ 0 0 0.1n 0 0.2n 1.2 ]}} {{  alter @vA[pwl] = [ 0 0 1n 0 ]} {  alter @vA[pwl] = [ 0 1.20 1.05n 1.20 $ends[$k] 0 ]} {  alter @vA[pwl] = [ 0 1.20 1n 1.20 ]} {  alter @vA[pwl] = [ 0 0 1.05n 0 $ends[$k] 1.20 ]}} 8}
 
 test char-9.4 {the hold run visits every held state after its forcing levels} -body {
     lmap step [char::hold_steps [char::describe C2_X1]] {

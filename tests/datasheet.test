@@ -184,4 +184,64 @@ test datasheet-4.3 {each printed delay ratio is the quotient of the printed dela
     }
 } -result {agree agree}
 
+test datasheet-4.4 {an energy that rounds to nothing is printed without a sign} -body {
+    list [char::fj -0.004] [char::fj -0.006] [char::fj 0.004]
+} -result {0.00 -0.01 0.00}
+
+# THE DATASHEET POINT ACROSS THE GRID CHANGE
+# The figures at 0.0966 ns and 0.0234 pF from the committed Liberty files,
+# as the datasheets and the specify delays read them, against those of the
+# 7 x 7 grid
+proc before {} {
+    set figures {}
+    foreach line [split [text_of [file join $::root tests cases char sheet_point_7x7.txt]] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {[llength $line] != 6 || ![string is double -strict [lindex $line 2]]} {
+            error "sheet_point_7x7.txt: unparsed line: $line"
+        }
+        lassign $line corner cell rise fall
+        dict set figures $corner $cell [dict create cell_rise $rise cell_fall $fall]
+    }
+    return $figures
+}
+
+proc moved {now was} {
+    expr {abs($now / $was - 1) <= 0.01 ? "same" : "moved [format %.2f [expr {100 * ($now / $was - 1)}]] %"}
+}
+
+test datasheet-5.1 {the datasheet point of INV_X1 and NAND4_X1 moves by 1 % at most, both edges, both corners} -body {
+    set results {}
+    dict for {corner cells} [before] {
+        set library [char::sheet_library [file join $root lib stageslice_$corner.lib]]
+        dict for {cell was} $cells {
+            set arc [lindex [char::arcs_at [char::sheet_cell $library $cell] $cell 0.0966 0.0234] 0]
+            foreach edge {cell_rise cell_fall} {
+                lappend results "$corner $cell $edge [moved [dict get $arc $edge] [dict get $was $edge]]"
+            }
+        }
+    }
+    join $results \n
+} -result {typ_1p20V_25C INV_X1 cell_rise same
+typ_1p20V_25C INV_X1 cell_fall same
+typ_1p20V_25C NAND4_X1 cell_rise same
+typ_1p20V_25C NAND4_X1 cell_fall same
+slow_1p08V_125C INV_X1 cell_rise same
+slow_1p08V_125C INV_X1 cell_fall same
+slow_1p08V_125C NAND4_X1 cell_rise same
+slow_1p08V_125C NAND4_X1 cell_fall same}
+
+test datasheet-5.2 {the specify delays of INV_X1 and NAND4_X1 move by 1 % at most, rise then fall} -body {
+    set results {}
+    dict for {cell was} [dict get [before] typ_1p20V_25C] {
+        regexp -line {^\s*\(A => Y\) = \(([0-9.]+), ([0-9.]+)\);} [text_of [file join $root verilog $cell.v]] -> rise fall
+        lappend results "$cell [moved [expr {1000 * $rise}] [dict get $was cell_rise]] [moved [expr {1000 * $fall}] [dict get $was cell_fall]]"
+    }
+    join $results \n
+} -result {INV_X1 same same
+NAND4_X1 same same}
+
+test datasheet-5.3 {a figure 1.1 % off counts as moved, either way} -body {
+    list [moved 101.1 100] [moved 98.9 100] [moved 100.9 100]
+} -result {{moved 1.10 %} {moved -1.10 %} same}
+
 cleanupTests
