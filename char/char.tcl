@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] library.tcl]
 
 namespace eval char {
     variable start_ns 0.05   ;# input edge begins here, after the operating point
-    variable settled 0.02    ;# share of the swing an output may still lack at the window's end
+    variable settled 0.02    ;# share of the swing an output may still lack at the run's end
     variable preset_ns 1.0   ;# side pins of a state-holding cell settle before the edge
     variable hold_step_ns 5  ;# each step of the hold run
     variable near 0.005      ;# share of the swing that ends a run: the output this near its rail

@@ -8,9 +8,19 @@ Liberty, the datasheets, the routed block, the tcltest suite, then
 ``signoff run`` on ``signoff/stageslice.toml``, ``signoff/kitref.toml``
 and ``signoff/models.toml``.
 
-A clean clone of main at commit b97ac7c (the routed block added), run with
-``bash .ci/run`` on 2026-12-22 with an empty HOME, ``CI=true`` and
-restricted to two cores (``taskset -c 0,1``), took 22 min 49 s (43 min
+A clean clone of main at commit 465ae0f (the 8 x 9 grid), run with
+``bash .ci/run`` on 2026-12-23 with an empty HOME, ``CI=true`` and
+restricted to two cores (``taskset -c 0,1``), took 9 min 28 s (18 min
+24 s of CPU). It ended with 230 tests passed, 0 failed, ``SIGNOFF OPEN``
+for the library with both faults caught, and ``SIGNOFF PASS`` for the kit
+cells and for ``signoff/models.toml``. The grid has 72 points where it had
+49, and the characterisation of our cells and the kit cells took 13.8 min
+of CPU where it took 39.4 min (``doc/characterisation.rst``), because each
+run now steps finely only over the edges and stops once the output has
+settled.
+
+Before the grid changed, the clean clone of commit b97ac7c (the routed
+block added), run the same way on 2026-12-22, took 22 min 49 s (43 min
 13 s of CPU). It ended with 196 tests passed, 0 failed, ``SIGNOFF OPEN``
 for the library with both faults caught, and ``SIGNOFF PASS`` for the kit
 cells. That is 2 min 23 s more than the run of 35d1a7d below, of which

@@ -120,4 +120,10 @@ test between-4.2 {the report puts the worst table first and counts the misses} -
     lrange [split [char::read_file $out] \n] 1 3
 } -match glob -result {{# 1 middles past the bar*} {typ_1p20V_25C/INV_X1/large*cell_rise*-5.1 %*} {typ_1p20V_25C/INV_X1/small*cell_rise*}}
 
+test between-4.3 {the worst table comes first from either order} -body {
+    set out [char::between_report [file join $scratch report2.txt] \
+        [list [file join $scratch large] [file join $scratch small]]]
+    lindex [split [char::read_file $out] \n] 2
+} -match glob -result {typ_1p20V_25C/INV_X1/large*}
+
 cleanupTests
