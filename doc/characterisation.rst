@@ -188,7 +188,9 @@ Each point is where the measured misses put it:
   input, so the delay rises steeply with the first femtofarads and then
   settles to the cell's drive (INV_X1 at slow_1p08V_125C and 2.5 ns: 183,
   319, 524 and 735 ps at 1, 4.5, 12.2 and 23.4 fF). Two points spaced by
-  about 2.5 times leave every middle of the first intervals within 3.9 %.
+  about 2.5 times leave the middles of the first load intervals within
+  3.9 % at input slews from 135 ps up; below that the slew knee of the
+  next point ruled.
   Read by hand off the same runs, one point at 8 fF would leave 5.3 % at
   4.5 fF.
 - 40 ps: up to about 30 ps of input slew the output edge is set by the
