@@ -59,7 +59,7 @@ proc char::bracket {axis value} {
 
 # COMPARISON
 # Every middle of every table of one arc: the table read there against the
-# run there. A table whose worst error is past the bar misses.
+# run there, with each table's worst middle and its count past the bar
 proc char::between_figures {grid middle} {
     variable between_tables
     variable between_bar
@@ -71,6 +71,12 @@ proc char::between_figures {grid middle} {
     }
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
+    set points {}
+    foreach slew [dict get $middle slews] {
+        foreach load [dict get $middle loads] {
+            lappend points $slew $load
+        }
+    }
     set figures {}
     foreach table $between_tables {
         if {![dict exists $grid $table] && ![dict exists $middle $table]} continue
@@ -78,12 +84,6 @@ proc char::between_figures {grid middle} {
             fail "$table is in one result and not in the other"
         }
         set simulated [dict get $middle $table]
-        set points {}
-        foreach slew [dict get $middle slews] {
-            foreach load [dict get $middle loads] {
-                lappend points $slew $load
-            }
-        }
         if {[llength $simulated] * 2 != [llength $points]} {
             fail "$table holds [llength $simulated] values for [expr {[llength $points] / 2}] middles"
         }
@@ -158,6 +158,7 @@ proc char::between_main {arguments} {
 }
 
 proc char::between_report {out folders} {
+    variable between_bar
     set lines {}
     set misses 0
     foreach folder $folders {
@@ -171,7 +172,7 @@ proc char::between_report {out folders} {
         }
     }
     set text "# Delay and slew tables read between grid points against ngspice, worst first\n"
-    append text "# $misses middles past the bar of [expr {100 * [lindex $char::between_bar 0]}] % or [expr {1000 * [lindex $char::between_bar 1]}] ps\n"
+    append text "# $misses middles past the bar of [expr {100 * [lindex $between_bar 0]}] % or [expr {1000 * [lindex $between_bar 1]}] ps\n"
     foreach line [lsort -decreasing -real -index 0 $lines] {
         append text [lindex $line 1] \n
     }

@@ -176,6 +176,7 @@ proc char::arc_deck {description arc corner netlist points} {
     variable thresholds
     variable start_ns
     variable loads
+    variable near
     set vdd [dict get [corner $corner] vdd]
     set related [dict get $arc related]
     set output [dict get $arc output]
@@ -214,7 +215,6 @@ proc char::arc_deck {description arc corner netlist points} {
         set out [expr {($edge eq "rise") != $negative ? "rise" : "fall"}]
         lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
         lassign [expr {$out eq "rise" ? [list lower upper] : [list upper lower]}] early late
-        variable near
         set settle [expr {$out eq "rise" ? "gt [expr {$vdd * (1 - $near)}]" : "lt [expr {$vdd * $near}]"}]
         # The static currents after the edge come from an operating point
         # at the final levels, since a run ends before its tail is quiet.
@@ -336,14 +336,13 @@ proc char::point_figures {point values vdd negative} {
         fail "the output makes a slew of $slew ns ($where)"
     }
     set origin [expr {[dict get $point preset] * 1e-9}]
-    set window $tend
     set split [expr {$middle * 1e-9}]
-    set charge [expr {-($qin - $iin0 * ($split - $origin) - $iin1 * ($window - $split))}]
+    set charge [expr {-($qin - $iin0 * ($split - $origin) - $iin1 * ($tend - $split))}]
     set capacitance [expr {abs($charge) / $vdd * 1e12}]
     if {$charge * ([dict get $point edge] eq "rise" ? 1 : -1) <= 0} {
         fail "the input source gives a charge of $charge C on its [dict get $point edge] ($where)"
     }
-    set supplied [expr {-$vdd * ($qvdd - $ivdd0 * ($split - $origin) - $ivdd1 * ($window - $split))}]
+    set supplied [expr {-$vdd * ($qvdd - $ivdd0 * ($split - $origin) - $ivdd1 * ($tend - $split))}]
     if {$out eq "rise"} {
         set supplied [expr {$supplied - [dict get $point load] * 1e-12 * ($yend - $ystart) * $vdd}]
     }

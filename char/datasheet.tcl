@@ -57,7 +57,7 @@ proc char::arcs_at {cell name slew load} {
         set pin [dict get $cell pins $output]
         foreach timing [dict get $pin timings] {
             set related [dict get $timing related_pin]
-            set when [expr {[dict exists $timing when] ? [dict get $timing when] : {}}]
+            set when [when_of $timing]
             set arc [dict create related $related output $output when $when]
             foreach table {cell_rise cell_fall rise_transition fall_transition} {
                 if {![dict exists $timing tables $table]} {
@@ -68,7 +68,7 @@ proc char::arcs_at {cell name slew load} {
             }
             set energy {}
             foreach power [dict get $pin powers] {
-                set other [expr {[dict exists $power when] ? [dict get $power when] : {}}]
+                set other [when_of $power]
                 if {[dict get $power related_pin] ne $related || $other ne $when} continue
                 foreach table {rise_power fall_power} {
                     if {![dict exists $power tables $table]} {
@@ -172,6 +172,11 @@ proc char::statetable_next {table vector name} {
 # TEXT
 proc char::ps {value} { format %.1f $value }
 proc char::ratio {mine theirs} { format %.2f [expr {$mine / $theirs}] }
+
+# A timing or power group's when, empty where it has none
+proc char::when_of {group} {
+    expr {[dict exists $group when] ? [dict get $group when] : {}}
+}
 
 # An energy in fJ; a value that rounds to nothing carries no sign
 proc char::fj {value} {
@@ -466,7 +471,7 @@ proc char::timing_of {cell name related output {when {}}} {
         fail "datasheet: $name has no pin $output"
     }
     foreach timing [dict get $cell pins $output timings] {
-        set other [expr {[dict exists $timing when] ? [dict get $timing when] : {}}]
+        set other [when_of $timing]
         if {[dict get $timing related_pin] eq $related && $other eq $when} {
             return $timing
         }

@@ -182,13 +182,12 @@ proc char::like {ours kit pins ports} {
             dict set kitarc when [rename_pins [dict get $arc when] $pins]
             dict set kitarc name [rename_arc [dict get $arc name] [dict get $arc related] [dict get $kitarc related]]
         }
-        dict merge $kitarc [dict create \
-            states [lmap state [dict get $arc states] {
-                dict map {pin level} $state {
-                    set pin [dict get $pins $pin]
-                    set level
-                }
-            }]]
+        dict set kitarc states [lmap state [dict get $arc states] {
+            dict map {pin level} $state {
+                set pin [dict get $pins $pin]
+                set level
+            }
+        }]
     }]
     cell $kit [dict create ports $ports kind logic \
         inputs [lmap pin [dict get $mine inputs] {dict get $pins $pin}] \
