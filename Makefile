@@ -43,7 +43,7 @@ $(CELLS:%=build/extracted/%.spice): build/extracted/.done
 # CHARACTERISATION
 # One ngspice run for each arc and one for leakage, at every corner, so that
 # make shares the cores among them.
-CHAR_SOURCES := char/library.tcl char/cells.tcl char/kitcells.tcl char/char.tcl
+CHAR_SOURCES := char/library.tcl char/cells.tcl char/kitcells.tcl char/char.tcl char/dynamic.tcl
 CHAR_JOBS := $(shell tclsh char/jobs.tcl $(CELLS) 2>&1 || echo FAILED)
 ifneq ($(filter FAILED,$(CHAR_JOBS)),)
 $(error char/jobs.tcl: $(CHAR_JOBS))

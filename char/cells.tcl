@@ -189,3 +189,49 @@ char::cell C2_X1 {
   assign Y = state;
     }
 }
+
+# Dual-rail carry of three dual-rail operands, precharged while PC_N is low.
+# The tree is input-complete, so no rail rises before every pair is valid.
+# Its tables end at max_capacitance and at the max_transition of its inputs,
+# because it is placed only in the macro, whose drivers meet both. Its
+# output edges are slower than any static cell's, so the simulator's step
+# follows an expected edge of its own.
+char::cell CSA_CARRY_X1 {
+    ports {S_T S_F C_T C_F D_T D_F PC_N Y_T Y_F DONE VDD VSS}
+    kind dynamic
+    inputs {S_T S_F C_T C_F D_T D_F PC_N}
+    outputs {Y_T Y_F DONE}
+    precharge PC_N
+    pairs {{S_T S_F} {C_T C_F} {D_T D_F}}
+    function {
+        Y_T {PC_N&((S_T&C_T&(D_T|D_F))|(S_T&C_F&D_T)|(S_F&C_T&D_T))}
+        Y_F {PC_N&((S_F&C_F&(D_F|D_T))|(S_F&C_T&D_F)|(S_T&C_F&D_F))}
+        DONE {PC_N&(S_T|S_F)&(C_T|C_F)&(D_T|D_F)}
+    }
+    footprint csa_carry
+    edge {30 5000 0.02}
+    index {
+        slews {0.0186 0.04 0.0966 0.174 0.3294}
+        loads {0.001 0.004 0.01 0.0234}
+    }
+    verilog {
+  reg true_rail;
+  reg false_rail;
+
+  // The rails hold after the operands return to the spacer, until PC_N falls
+  always @*
+    if (!PC_N) begin
+      true_rail = 1'b0;
+      false_rail = 1'b0;
+    end else begin
+      if ((S_T & C_T & (D_T | D_F)) | (S_T & C_F & D_T) | (S_F & C_T & D_T))
+        true_rail = 1'b1;
+      if ((S_F & C_F & (D_F | D_T)) | (S_F & C_T & D_F) | (S_T & C_F & D_F))
+        false_rail = 1'b1;
+    end
+
+  assign Y_T = true_rail;
+  assign Y_F = false_rail;
+  assign DONE = true_rail | false_rail;
+    }
+}

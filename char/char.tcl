@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] library.tcl]
+source [file join [file dirname [file normalize [info script]]] dynamic.tcl]
 
 namespace eval char {
     variable start_ns 0.05   ;# input edge begins here, after the operating point
@@ -298,14 +299,17 @@ proc char::arc_deck {description arc corner netlist points} {
 # the input ramp, set a little below the fastest edge that any cell of the
 # library made at each grid point. The run stops once the output has
 # settled, so the fine steps cover the edges and not a quiet tail.
-proc char::step {slew load} {
+proc char::step {slew load {expected_edge {}}} {
     variable edge
     variable edge_steps
     variable fixed_step
     if {$fixed_step ne {}} {
         return $fixed_step
     }
-    lassign $edge base per_pf per_slew
+    if {$expected_edge eq {}} {
+        set expected_edge $edge
+    }
+    lassign $expected_edge base per_pf per_slew
     set expected [expr {$base + $per_pf * $load + $per_slew * 1000 * $slew}]
     expr {max(0.5, min(20.0, $expected / $edge_steps))}
 }
@@ -604,10 +608,8 @@ proc char::characterise_hold {description corner netlist folder} {
 # MAIN
 proc char::main {arguments} {
     variable root
-    variable slews
-    variable loads
     set usage "usage: tclsh char/char.tcl -corner CORNER -cell CELL -arc ARC \[-slews LIST -loads LIST -netlist FILE -folder DIR -step PS\]"
-    lassign [options $arguments [dict create -slews $slews -loads $loads -netlist {} -folder {} -step {}] \
+    lassign [options $arguments [dict create -slews {} -loads {} -netlist {} -folder {} -step {}] \
         {-corner -cell -arc -slews -loads -netlist -folder -step} {-corner -cell -arc} $usage] options rest
     if {[llength $rest]} {
         fail "unexpected words: $rest; $usage"
@@ -622,6 +624,13 @@ proc char::main {arguments} {
     set arc [dict get $options -arc]
     corner $corner
     set description [describe $cell]
+    lassign [grid_of $description] slews loads
+    foreach axis {slews loads} {
+        if {[dict get $options -$axis] ne {}} {
+            set $axis [dict get $options -$axis]
+        }
+    }
+    set dynamic [expr {[dict get $description kind] eq "dynamic"}]
     set netlist [dict get $options -netlist]
     if {$netlist eq {}} {
         set netlist [file join $root build extracted $cell.spice]
@@ -631,13 +640,19 @@ proc char::main {arguments} {
         set folder [run_folder $corner $cell $arc]
     }
     file delete [file join $folder result.tcl]
-    if {$arc eq "leakage"} {
+    if {$arc eq "leakage" && $dynamic} {
+        set result [characterise_dynamic_leakage $description $corner $netlist $folder]
+    } elseif {$arc eq "leakage"} {
         set result [characterise_leakage $description $corner $netlist $folder]
     } elseif {$arc eq "hold"} {
         set result [characterise_hold $description $corner $netlist $folder]
+    } elseif {$dynamic} {
+        if {$arc ni [dict get $description inputs]} {
+            fail "$cell has no input $arc (jobs: [jobs $cell])"
+        }
+        set result [characterise_edges $description $arc $corner $netlist $folder $slews $loads]
     } else {
-        set result [characterise_arc $description $arc $corner $netlist $folder \
-            [dict get $options -slews] [dict get $options -loads]]
+        set result [characterise_arc $description $arc $corner $netlist $folder $slews $loads]
     }
     write_result [file join $folder result.tcl] $result
     return [file join $folder result.tcl]

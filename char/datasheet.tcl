@@ -58,8 +58,13 @@ proc char::arcs_at {cell name slew load} {
         foreach timing [dict get $pin timings] {
             set related [dict get $timing related_pin]
             set when [when_of $timing]
-            set arc [dict create related $related output $output when $when]
-            foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            # A combinational_rise arc has no fall tables
+            set edges {rise fall}
+            if {[dict exists $timing timing_type] && [dict get $timing timing_type] eq "combinational_rise"} {
+                set edges rise
+            }
+            set arc [dict create related $related output $output when $when edges $edges]
+            foreach table [concat {*}[lmap edge $edges {list cell_$edge ${edge}_transition}]] {
                 if {![dict exists $timing tables $table]} {
                     fail "datasheet: $name has no $table from $related to $output"
                 }
@@ -70,7 +75,7 @@ proc char::arcs_at {cell name slew load} {
             foreach power [dict get $pin powers] {
                 set other [when_of $power]
                 if {[dict get $power related_pin] ne $related || $other ne $when} continue
-                foreach table {rise_power fall_power} {
+                foreach table [lmap edge $edges {string cat $edge _power}] {
                     if {![dict exists $power tables $table]} {
                         fail "datasheet: $name has no $table from $related to $output"
                     }
@@ -92,7 +97,7 @@ proc char::arcs_at {cell name slew load} {
 proc char::slowest_arc {arcs} {
     set best {}
     foreach arc $arcs {
-        foreach edge {rise fall} {
+        foreach edge [dict get $arc edges] {
             set delay [dict get $arc cell_$edge]
             if {$best eq {} || $delay > [dict get $best delay]} {
                 set best [dict create delay $delay related [dict get $arc related] \
@@ -245,7 +250,108 @@ proc char::like_arc {arc kitarcs pins name kitname} {
     fail "datasheet: $kitname has no arc from [dict get $pins [dict get $arc related]] to [dict get $pins [dict get $arc output]][expr {$when eq {} ? {} : " when $when"}]"
 }
 
-proc char::datasheet_text {name libraries kit command} {
+# FUNCTION OF A PRECHARGED CELL
+# The outputs for every valid code of the pairs with the precharge pin high;
+# with it low, or with any pair at the spacer, every output is low
+proc char::precharged_text {cell name description} {
+    set precharge [dict get $description precharge]
+    set pairs [dict get $description pairs]
+    set outputs [pins_of $cell output]
+    set rows {}
+    foreach code [valid_codes $pairs] {
+        set levels [dict merge $code [list $precharge 1]]
+        set row [lmap pair $pairs {expr {[dict get $code [lindex $pair 0]] ? "T" : "F"}}]
+        foreach output $outputs {
+            set attributes [dict get $cell pins $output]
+            if {![dict exists $attributes function]} {
+                fail "datasheet: $name gives $output no function"
+            }
+            lappend row [evaluate [dict get $attributes function] $levels]
+        }
+        lappend rows $row
+    }
+    set header [concat [lmap pair $pairs {string map {_T {}} [lindex $pair 0]}] $outputs]
+    set text "Each operand is a dual-rail pair: T (true rail high), F (false rail high), or the spacer\
+with both rails low. Both rails high is never applied. With $precharge high and every pair valid,\
+the outputs are:\n\n"
+    append text [simple_table $header $rows] \n
+    append text "While $precharge is low, or while any pair is at the spacer, every output is low:\
+the tree is input-complete, so no rail rises before its last operand.\n\n"
+    append text [title Precharge -]
+    append text "$precharge low is the precharge phase: the precharge devices pull both nodes high, the\
+foot under the tree is off, and every output falls. $precharge must be low at power-up until DONE is\
+low. In evaluation ($precharge high) each operand rises at most once, and exactly one rail rises\
+once every pair is valid. The rails and DONE then hold their levels, also after the operands return\
+to the spacer, until $precharge falls.\n\n"
+}
+
+# LEAF BENCH FIGURES
+# Lines of CELL CORNER FIGURE VALUE, after comment lines that name the run
+proc char::bench_figures {path} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set run {}
+    set figures [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq {}} continue
+        if {[regexp {^#\s*(.*)$} $line -> comment]} {
+            lappend run $comment
+            continue
+        }
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+            fail "datasheet: $path:$number: \"$line\" is not CELL CORNER FIGURE VALUE"
+        }
+        lassign $line cell corner figure value
+        dict set figures $cell $corner $figure $value
+    }
+    if {![llength $run]} {
+        fail "datasheet: $path does not name the run that made its figures"
+    }
+    dict create run [join $run " "] figures $figures
+}
+
+proc char::bench_text {name corners bench} {
+    if {![dict exists $bench figures $name]} {
+        fail "datasheet: the leaf bench figures hold nothing for $name"
+    }
+    set rows {}
+    foreach {figure label} {
+        hold_margin_mv {hold margin (mV)}
+        done_after_rail_rise_ps {DONE after the rail, rise (ps)}
+        done_after_rail_fall_ps {DONE after the rail, fall (ps)}
+        droop_margin_mv {droop margin (mV)}
+        vm_inv_v {inverter switching point (V)}
+        vm_nand_v {NAND2 switching point (V)}
+    } {
+        set row [list $label]
+        set found 0
+        foreach corner $corners {
+            if {[dict exists $bench figures $name $corner $figure]} {
+                lappend row [dict get $bench figures $name $corner $figure]
+                incr found
+            } else {
+                lappend row {}
+            }
+        }
+        if {!$found} {
+            fail "datasheet: the leaf bench figures give no $figure for $name"
+        }
+        lappend rows $row
+    }
+    set text [title "Hold, completion and droop" -]
+    append text "From the leaf bench ([dict get $bench run]). The hold margin is the lower switching\
+point less the highest level of a fallen node held for 100 us with the operands at the spacer, judged\
+at the slow corner only. DONE after the rail is the time from the loaded rail (at\
+``max_capacitance``) to DONE through a NAND4_X1 and a NOR4_X1, both at 50 %. The droop margin is\
+the lowest level of the node that must stay high under charge sharing, less the higher switching\
+point, with nominal devices, and must keep 100 mV for mismatch.\n\n"
+    append text [simple_table [concat figure $corners] $rows] \n
+}
+
+proc char::datasheet_text {name libraries kit command {bench {}}} {
     variable sheet_slew
     variable sheet_load
     set cells [lmap library $libraries {sheet_cell $library $name}]
@@ -277,7 +383,13 @@ the inputs that leave it at its level"
     append text [title Function -]
     set inputs [pins_of $cell input]
     set outputs [pins_of $cell output]
-    append text [simple_table [concat $inputs $outputs] [truth_rows $cell $name]] \n
+    set description [describe $name]
+    set dynamic [expr {[dict get $description kind] eq "dynamic"}]
+    if {$dynamic} {
+        append text [precharged_text $cell $name $description]
+    } else {
+        append text [simple_table [concat $inputs $outputs] [truth_rows $cell $name]] \n
+    }
 
     # Pins
     append text [title Pins -]
@@ -298,6 +410,19 @@ the inputs that leave it at its level"
         lappend rows $row
     }
     append text [simple_table [concat pin direction [lmap corner $corners {string cat "capacitance (fF), " $corner}]] $rows] \n
+    if {$dynamic} {
+        set limits {}
+        foreach {pin key unit scale} [list [lindex $inputs 0] max_transition ps 1000 [lindex $outputs 0] max_capacitance fF 1000] {
+            set attributes [dict get $cell pins $pin]
+            if {![dict exists $attributes $key]} {
+                fail "datasheet: $name gives $pin no $key"
+            }
+            lappend limits [format %g [expr {$scale * [dict get $attributes $key]}]] $unit
+        }
+        append text "Every input has a ``max_transition`` of [lrange $limits 0 1] and every output a\
+``max_capacitance`` of [lrange $limits 2 3], where the tables end. The cell is placed only in the\
+macro, whose drivers and wiring keep within both.\n\n"
+    }
 
     # Timing and energy
     append text [title "Delay, slew and energy" -]
@@ -308,10 +433,16 @@ the inputs that leave it at its level"
 from the Liberty tables at that grid point. Delay is from 50 % of the input to 50 % of the output;\
 slew is the output's 20 to 80 % time; energy is the internal energy of one output edge (``rise_power``\
 and ``fall_power``), which leaves out the load's CV\\ :sup:`2`.\n\n"
+        if {$dynamic} {
+            append text "One transient measures every output that an edge moves, and the supply's energy in it\
+cannot be split among them, so each of those outputs carries the whole energy of the edge, less the\
+CV\\ :sup:`2` of every load that the edge charged. The energies of a rail and DONE from one edge are the\
+same energy and are not to be added.\n\n"
+        }
         set rows {}
         foreach corner $corners corner_arcs $arcs {
             foreach arc $corner_arcs {
-                foreach edge {rise fall} {
+                foreach edge [dict get $arc edges] {
                     lappend rows [list [arc_label $arc] "output $edge" $corner [ps [dict get $arc cell_$edge]] \
                         [ps [dict get $arc ${edge}_transition]] [fj [dict get $arc ${edge}_power]]]
                 }
@@ -335,9 +466,18 @@ and ``fall_power``), which leaves out the load's CV\\ :sup:`2`.\n\n"
     }
     append text [simple_table {corner {mean (pW)} {states (pW)}} $rows] \n
 
+    # Leaf bench
+    if {$dynamic} {
+        append text [bench_text $name $corners $bench]
+    }
+
     # Beside the kit
     set like [like_of $name]
-    if {[dict size $like]} {
+    if {$dynamic} {
+        append text [title "Beside the kit" -]
+        append text "The kit has no dynamic or dual-rail cell, so $name has no kit ratio. The macro's note sets a\
+whole bit slice beside the kit's static cells.\n\n"
+    } elseif {[dict size $like]} {
         set kitname [dict get $like cell]
         set pins [dict get $like pins]
         set kitcell [sheet_cell $kit $kitname]
@@ -406,7 +546,12 @@ proc char::plot_svg {name typical kit command} {
     foreach curve $curves {
         lassign $curve owner style timing table
         set values [dict get $timing tables $table]
-        foreach slew $plot_slews colour $plot_colours {
+        set slews $plot_slews
+        set index [dict get $values index_1]
+        if {[lindex $slews end] > [lindex $index end]} {
+            set slews [list [lindex $index 0] [lindex $index [expr {[llength $index] / 2}]] [lindex $index end]]
+        }
+        foreach slew $slews colour $plot_colours {
             set points {}
             foreach load [dict get $values index_2] {
                 set delay [sheet_entry $values $slew $load "$owner $table"]
@@ -549,8 +694,8 @@ Liberty within a 10 % median (its reference check)"
 
 # MAIN
 proc char::datasheet_main {arguments} {
-    set usage "usage: tclsh char/datasheet.tcl -typical LIB -slow LIB -kit LIB -out DIR CELL ..."
-    lassign [options $arguments [dict create] {-typical -slow -kit -out} \
+    set usage "usage: tclsh char/datasheet.tcl -typical LIB -slow LIB -kit LIB -out DIR \[-bench FIGURES\] CELL ..."
+    lassign [options $arguments [dict create] {-typical -slow -kit -out -bench} \
         {-typical -slow -kit -out} $usage] options cells
     if {![llength $cells]} {
         fail "no cell is named; $usage"
@@ -559,10 +704,17 @@ proc char::datasheet_main {arguments} {
     set libraries [lmap key {-typical -slow} {sheet_library [dict get $options $key]}]
     set kit [sheet_library [dict get $options -kit]]
     set out [dict get $options -out]
+    set bench [dict create run {} figures {}]
+    if {[dict exists $options -bench]} {
+        if {![file readable [dict get $options -bench]]} {
+            fail "datasheet: cannot read [dict get $options -bench]: no such file"
+        }
+        set bench [bench_figures [dict get $options -bench]]
+    }
     # Everything is made before anything is written
     set files [dict create]
     foreach name $cells {
-        dict set files [file join $out datasheets $name.rst] [datasheet_text $name $libraries $kit $command]
+        dict set files [file join $out datasheets $name.rst] [datasheet_text $name $libraries $kit $command $bench]
         set svg [plot_svg $name [lindex $libraries 0] $kit $command]
         if {$svg ne {}} {
             dict set files [file join $out datasheets $name.svg] $svg

@@ -17,8 +17,9 @@ namespace eval char {
 
     variable cells [dict create]
     variable likes [dict create]   ;# our cell: its like kit cell and our pins with the kit's
-    variable kinds {logic tie tap fill state}
-    variable keys {ports inputs outputs supplies kind function next arcs verilog footprint window}
+    variable kinds {logic tie tap fill state dynamic}
+    variable keys {ports inputs outputs supplies kind function next arcs verilog footprint window
+        precharge pairs index edge}
 }
 
 proc char::fail {message} {
@@ -90,7 +91,7 @@ proc char::cell {name body} {
         fail "$name: the description is not a list of keys and values"
     }
     set description [dict merge {supplies {VDD VSS} inputs {} outputs {} function {} next {}
-        arcs {} verilog {} footprint {} window {3 40}} $body]
+        arcs {} verilog {} footprint {} window {3 40} precharge {} pairs {} index {} edge {}} $body]
     foreach key [dict keys $description] {
         if {$key ni $keys} {
             fail "$name: unknown key $key"
@@ -133,9 +134,80 @@ proc char::cell {name body} {
             fail "$name: the internal node $node is also a port"
         }
     }
+    check_dynamic $name $description
+    check_index $name [dict get $description index]
     dict set description name $name
     dict set description arcs [arc_list $description]
     dict set cells $name $description
+}
+
+# A precharged cell names its precharge pin (active low) and its dual-rail
+# operand pairs, and its arcs follow from its function
+proc char::check_dynamic {name description} {
+    set precharge [dict get $description precharge]
+    set pairs [dict get $description pairs]
+    set inputs [dict get $description inputs]
+    if {([dict get $description kind] eq "dynamic") != ($precharge ne {})} {
+        fail "$name: a precharge pin goes with kind dynamic, and only there"
+    }
+    if {$precharge eq {}} {
+        if {[llength $pairs]} {
+            fail "$name: operand pairs go with kind dynamic, and only there"
+        }
+        return
+    }
+    if {$precharge ni $inputs} {
+        fail "$name: the precharge pin $precharge is not an input"
+    }
+    if {[llength [dict get $description arcs]]} {
+        fail "$name: a dynamic cell's arcs follow from its function and are not listed"
+    }
+    set paired {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            fail "$name: the operand pair \{$pair\} is not two pins"
+        }
+        lappend paired {*}$pair
+    }
+    set operands [lsearch -all -inline -exact -not $inputs $precharge]
+    if {[lsort $paired] ne [lsort $operands] || [llength [lsort -unique $paired]] != [llength $paired]} {
+        fail "$name: the pairs \{$pairs\} do not hold each operand input once"
+    }
+}
+
+# A cell's own index is a part of the library's grid
+proc char::check_index {name index} {
+    variable slews
+    variable loads
+    if {![llength $index]} return
+    if {[catch {dict size $index}] || [lsort [dict keys $index]] ne {loads slews}} {
+        fail "$name: the index \{$index\} does not give exactly slews and loads"
+    }
+    foreach axis {slews loads} {
+        set values [dict get $index $axis]
+        if {[llength $values] < 2} {
+            fail "$name: the index has fewer than two $axis"
+        }
+        foreach value $values {
+            if {$value ni [set $axis]} {
+                fail "$name: the index value $value is not one of the library's $axis"
+            }
+        }
+        if {[lsort -real $values] ne $values} {
+            fail "$name: the index $axis are not in rising order"
+        }
+    }
+}
+
+# The slews and loads of a cell's tables
+proc char::grid_of {description} {
+    variable slews
+    variable loads
+    set index [dict get $description index]
+    if {[llength $index]} {
+        return [list [dict get $index slews] [dict get $index loads]]
+    }
+    list $slews $loads
 }
 
 proc char::load_cells {} {
@@ -249,7 +321,7 @@ proc char::arc_list {description} {
             }
         }
     }
-    if {$kind in {logic state} && (![llength $inputs] || ![llength $outputs])} {
+    if {$kind in {logic state dynamic} && (![llength $inputs] || ![llength $outputs])} {
         fail "$name: a $kind cell needs inputs and outputs"
     }
     if {$kind eq "tie" && ([llength $inputs] || [llength $outputs] != 1)} {
@@ -257,6 +329,10 @@ proc char::arc_list {description} {
     }
     if {$kind in {tap fill} && [llength $inputs] + [llength $outputs]} {
         fail "$name: a $kind cell has no logic pins"
+    }
+
+    if {$kind eq "dynamic"} {
+        return [dynamic_arcs $description]
     }
 
     set arcs {}
@@ -328,6 +404,79 @@ proc char::arc_list {description} {
                     fail "$name: no arc from $input to $output"
                 }
             }
+        }
+    }
+    return $arcs
+}
+
+# PRECHARGED CELLS
+# Every code of the pairs with each pair valid (one pin high)
+proc char::valid_codes {pairs} {
+    set codes [list [dict create]]
+    foreach pair $pairs {
+        lassign $pair true false
+        set next {}
+        foreach code $codes {
+            lappend next [dict merge $code [list $true 1 $false 0]] [dict merge $code [list $true 0 $false 1]]
+        }
+        set codes $next
+    }
+    return $codes
+}
+
+# An operand rises with the precharge pin high and every other pair valid;
+# the precharge pin rises and falls with every pair valid. Each output that
+# moves gets a positive unate arc, whose side states are those that move
+# it. No output may move while a pair is at the spacer.
+proc char::dynamic_arcs {description} {
+    set name [dict get $description name]
+    set precharge [dict get $description precharge]
+    set pairs [dict get $description pairs]
+    foreach output [dict get $description outputs] {
+        foreach code [valid_codes $pairs] {
+            foreach pair $pairs {
+                set spacer [dict merge $code [list $precharge 1 {*}[concat {*}[lmap pin $pair {list $pin 0}]]]]
+                if {[evaluate [dict get $description function $output] $spacer]} {
+                    fail "$name: $output is high with [state_text $spacer], while the pair $pair is at the spacer"
+                }
+            }
+        }
+    }
+    set arcs {}
+    foreach related [dict get $description inputs] {
+        if {$related eq $precharge} {
+            set edges {rise fall}
+            set states [lmap code [valid_codes $pairs] {dict merge $code [list $precharge 1]}]
+        } else {
+            set edges rise
+            foreach pair $pairs {
+                if {$related in $pair} break
+            }
+            set partner [lsearch -inline -exact -not $pair $related]
+            set others [lsearch -all -inline -exact -not $pairs $pair]
+            set states [lmap code [valid_codes $others] {dict merge $code [list $partner 0 $precharge 1]}]
+        }
+        foreach output [dict get $description outputs] {
+            set cases [dict create rise {} fall {}]
+            set wanted {}
+            foreach state $states {
+                set state [dict remove $state $related]
+                foreach edge $edges {
+                    lassign [expr {$edge eq "rise" ? {0 1} : {1 0}}] from to
+                    set switches [switches $description $output $state $related $from $to]
+                    if {$switches eq {}} continue
+                    if {$switches ne $edge} {
+                        fail "$name: $output moves against $related with [state_text $state], so the cell is not monotonic"
+                    }
+                    dict lappend cases $edge $state
+                    if {$state ni $wanted} {
+                        lappend wanted $state
+                    }
+                }
+            }
+            if {![llength $wanted]} continue
+            lappend arcs [dict create name ${related}_$output related $related output $output \
+                sense positive_unate when {} states $wanted cases $cases]
         }
     }
     return $arcs
@@ -535,9 +684,13 @@ proc char::run_folder {corner cell job} {
 }
 
 # Jobs of a cell: one per arc, one for leakage, and a hold run where the
-# cell holds a state
+# cell holds a state. A precharged cell has one per input instead, because
+# one transient measures every output that an edge moves.
 proc char::jobs {cell} {
     set description [describe $cell]
+    if {[dict get $description kind] eq "dynamic"} {
+        return [concat [dict get $description inputs] leakage]
+    }
     set jobs [concat [lmap arc [dict get $description arcs] {dict get $arc name}] leakage]
     if {[dict get $description kind] eq "state"} {
         lappend jobs hold

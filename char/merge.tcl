@@ -1,9 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] library.tcl]
 
 # Template names carry the grid's size
-proc char::template {kind} {
-    variable slews
-    variable loads
+proc char::template {kind slews loads} {
     return ${kind}_template_[llength $slews]x[llength $loads]
 }
 
@@ -38,12 +36,27 @@ $pad\}
 "
 }
 
-proc char::header_text {name corner command} {
+proc char::template_text {slews loads} {
+    return "  lu_table_template ([template delay $slews $loads]) \{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 (\"[numbers $slews]\");
+    index_2 (\"[numbers $loads]\");
+  \}
+  power_lut_template ([template energy $slews $loads]) \{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 (\"[numbers $slews]\");
+    index_2 (\"[numbers $loads]\");
+  \}
+"
+}
+
+# The library's grid first, then each cell's own index
+proc char::header_text {name corner command grids} {
     variable slews
     variable loads
     variable thresholds
-    set delay_template [template delay]
-    set power_template [template energy]
     set conditions [corner $corner]
     set vdd [dict get $conditions vdd]
     set temp [dict get $conditions temp]
@@ -82,26 +95,20 @@ library ($name) \{
     voltage : [number $vdd];
   \}
   default_operating_conditions : $corner;
-  lu_table_template ($delay_template) \{
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 (\"[numbers $slews]\");
-    index_2 (\"[numbers $loads]\");
-  \}
-  power_lut_template ($power_template) \{
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 (\"[numbers $slews]\");
-    index_2 (\"[numbers $loads]\");
-  \}
 "
+    set written {}
+    foreach grid [concat [list [list $slews $loads]] $grids] {
+        if {$grid in $written} continue
+        lappend written $grid
+        append text [template_text {*}$grid]
+    }
+    return $text
 }
 
 proc char::cell_text {description area results leakage} {
-    variable slews
-    variable loads
-    set delay_template [template delay]
-    set power_template [template energy]
+    lassign [grid_of $description] slews loads
+    set delay_template [template delay $slews $loads]
+    set power_template [template energy $slews $loads]
     set name [dict get $description name]
     set kind [dict get $description kind]
     set text "  cell ($name) \{\n    area : [number $area];\n"
@@ -159,7 +166,7 @@ proc char::cell_text {description area results leakage} {
       direction : output;
       $function : \"[dict get $description function $pin]\";
 "
-        if {$kind in {logic state}} {
+        if {$kind in {logic state dynamic}} {
             append text "      max_capacitance : [number [lindex $loads end]];\n      min_capacitance : [number [lindex $loads 0]];\n"
         }
         foreach result $results {
@@ -167,23 +174,29 @@ proc char::cell_text {description area results leakage} {
             if {[dict get $result slews] ne $slews || [dict get $result loads] ne $loads} {
                 fail "$name: the result of arc [dict get $result arc] has another grid than the library's; run it again on the whole grid"
             }
+            # An operand of a precharged cell only ever raises its outputs
+            set type [expr {[dict exists $result cell_fall] ? "combinational" : "combinational_rise"}]
             append text "      timing () \{
         related_pin : \"[dict get $result related]\";
         timing_sense : [dict get $result sense];
-        timing_type : combinational;
+        timing_type : $type;
 "
             if {[dict get $result when] ne {}} {
                 append text "        when : \"[dict get $result when]\";\n"
             }
             foreach table {cell_rise rise_transition cell_fall fall_transition} {
-                append text [table_text 8 $table $delay_template $slews $loads [dict get $result $table]]
+                if {$type eq "combinational" || [string match *rise* $table]} {
+                    append text [table_text 8 $table $delay_template $slews $loads [dict get $result $table]]
+                }
             }
             append text "      \}\n      internal_power () \{\n        related_pin : \"[dict get $result related]\";\n"
             if {[dict get $result when] ne {}} {
                 append text "        when : \"[dict get $result when]\";\n"
             }
             foreach table {rise_power fall_power} {
-                append text [table_text 8 $table $power_template $slews $loads [dict get $result $table]]
+                if {$type eq "combinational" || $table eq "rise_power"} {
+                    append text [table_text 8 $table $power_template $slews $loads [dict get $result $table]]
+                }
             }
             append text "      \}\n"
         }
@@ -228,6 +241,20 @@ proc char::check_result {result cell corner job} {
     }
 }
 
+# The arcs of one job's result. An edge run of a precharged cell holds every
+# arc of its input, which takes the input's capacitance; an operand only
+# rises in a run, so its falling capacitance is taken as the rising one.
+proc char::arc_results {description result} {
+    if {[dict get $description kind] ne "dynamic"} {
+        return [list $result]
+    }
+    set rise [dict get $result rise_capacitance]
+    set fall [expr {[dict exists $result fall_capacitance] ? [dict get $result fall_capacitance] : $rise}]
+    lmap arc [dict get $result arcs] {
+        dict merge $arc [list arc [dict get $result arc] rise_capacitance $rise fall_capacitance $fall]
+    }
+}
+
 proc char::merge {corner cells lef_pattern char_root} {
     set text {}
     foreach cell $cells {
@@ -239,7 +266,7 @@ proc char::merge {corner cells lef_pattern char_root} {
             switch -- $job {
                 leakage { set leakage $result }
                 hold {}
-                default { lappend results $result }
+                default { lappend results {*}[arc_results $description $result] }
             }
         }
         set area [lef_area [string map [list {{cell}} $cell] $lef_pattern] $cell]
@@ -269,7 +296,8 @@ proc char::merge_main {arguments} {
         set out [file join $root build lib $name.lib]
     }
     set body [merge $corner $cells [dict get $options -lef] [dict get $options -char]]
-    write_file $out "[header_text $name $corner "tclsh char/merge.tcl [join $arguments]"]$body\}\n"
+    set grids [lmap cell $cells {grid_of [describe $cell]}]
+    write_file $out "[header_text $name $corner "tclsh char/merge.tcl [join $arguments]" $grids]$body\}\n"
     return $out
 }
 

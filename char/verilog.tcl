@@ -36,8 +36,13 @@ proc char::specify_lines {description cell} {
             fail "the Liberty cell $name has no timing arc to $output"
         }
         foreach timing $timings {
+            # An arc that only raises its output has one delay
+            set tables {cell_rise cell_fall}
+            if {[dict get $description kind] eq "dynamic" && ![dict exists $timing tables cell_fall]} {
+                set tables cell_rise
+            }
             set delays {}
-            foreach table {cell_rise cell_fall} {
+            foreach table $tables {
                 if {![dict exists $timing tables $table]} {
                     fail "the Liberty arc of $name from [dict get $timing related_pin] to $output has no $table"
                 }

@@ -220,3 +220,88 @@ neighbour's N+ active.
 TAP and the FILL cells have no logic. In place of the logic and arc checks,
 the bench ``benches/rails.sp`` measures the current from VDD to VSS through
 each of them, which must stay under 10 pA at both corners.
+
+CSA_CARRY_X1
+------------
+
+CSA_CARRY_X1 is the dual-rail carry of three dual-rail operands, one merged
+NMOS tree under two precharged nodes (``cells/CSA_CARRY_X1.cdl``). Its
+layout is not drawn yet. The tree takes S at the nodes, C in the middle and
+D next to the foot, as the review's schematic sum block does, so S and C
+arriving before D open the nodes onto the inner nodes, the case that the
+droop row measures:
+
+.. code-block:: text
+
+   XT --S_T-- M2 --C_T-- D1 --D_T-- FOOT --PC_N-- VSS
+   XT --S_F-- M2                     (foot, 2 fingers)
+   XT --S_T-- M1 --C_F-- D1
+   XF --S_F-- M1 --C_T-- D0 --D_F-- FOOT
+   XF --S_T-- M0 --C_F-- D0
+   XF --S_F-- M0
+
+M2 is reached when C and D are both true, so XT falls once S is valid
+either way; M1 when exactly one is, so S decides; M0 when neither is, so XF
+falls once S is valid. Every path from a node to FOOT holds one device of
+each pair, so nothing conducts while a pair is at the spacer: the tree is
+input-complete.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W/L (um)
+     - reason
+   * - tree, 12 NMOS
+     - 0.55/0.13
+     - as the review's schematic block, a four-high stack with the foot
+   * - foot, 2 NMOS fingers
+     - 2 x 0.55/0.13
+     - carries the whole tree's current
+   * - precharge PMOS, one per node
+     - 0.50/0.13
+     - wins back the time that the hold device costs: XT rises to 50 % in
+       75 ps after PC_N falls at typ, against 114 ps at 0.30 um
+   * - keeper PMOS, gate the output rail
+     - 0.15/0.30
+     - the longer gate keeps it weak; at 0.15/0.13 the evaluation was 60 ps
+       (34 %) slower at 23.4 fF
+   * - hold NMOS, node to FOOT, gate the output rail
+     - 0.15/0.13
+     - holds a fallen node after the spacer (review case S1)
+   * - output inverters
+     - 0.68/0.13 and 1.10/0.13
+     - the template's X1 sizes, for the rails' ``max_capacitance``
+   * - completion NAND2
+     - 0.55/0.13 and 0.84/0.13
+     - light on XT and XF; XT on the NMOS next to DONE
+
+The rails' ``max_capacitance`` is 23.4 fF. With the X1 inverters, DONE after
+a NAND4_X1 and a NOR4_X1 (the extracted cells) fell 35 ps after the loaded
+rail at typ_1p20V_25C and 58 ps after it at slow_1p08V_125C at that load,
+and rose 100 ps and more after it; at 39 fF the rail fell after DONE at typ.
+These are schematic runs of this change in scratch decks in the style of
+``benches/review``, with the kit's junction estimate and no wiring, and the
+leaf bench repeats the figure on every landing (``signoff/stageslice.toml``,
+rows ``carry_*``).
+
+The switching points come from DC sweeps of stand-in devices with the
+cell's sizes in ``benches/leaf_carry.sp``. On the schematic (``signoff sim
+signoff/stageslice.toml leaf_carry --schematic``) they are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - switching point
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - output inverter
+     - 0.609 V
+     - 0.549 V
+   * - completion NAND2, both inputs together
+     - 0.677 V
+     - 0.610 V
+
+The node capacitance that extraction gives and the cell's width follow with
+its layout.
+

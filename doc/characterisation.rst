@@ -244,6 +244,69 @@ Its Liberty carries a ``statetable`` on IQ, an internal pin for IQ, and
 ``state_function : "IQ"`` on Y, with positive-unate arcs from A and B. The
 Verilog model holds in a ``reg`` that follows the inputs when they agree.
 
+Precharged cells
+----------------
+
+A precharged cell (kind ``dynamic`` in ``char/cells.tcl``) names its
+precharge pin, active low, and its dual-rail operand pairs. Its arcs are
+not listed but follow from its function: each operand rises with the
+precharge pin high and every other pair valid, and the precharge pin rises
+and falls with every pair valid. Every output that an edge moves gets a
+positive-unate arc, and each delay is that of the slowest side state. The
+description fails when an output is high while a pair is at the spacer (a
+tree that is not input-complete) or moves against its input.
+
+- A run is one input edge with all its side states, and one transient
+  measures every output that the edge moves, each with its own load at the
+  point's value (``build/char/CORNER/CELL/PIN``).
+- Every deck starts with the precharge pin low and the side pairs already
+  at their levels. The precharge pin rises 0.05 ns in, with the grid's
+  fastest edge. An operand edge starts 0.1 ns after that rise, and the
+  precharge pin's fall 0.6 ns plus 30 ns for each pF of load after it,
+  once the block has evaluated. An operating point with the precharge pin
+  high is never a start. With the tree off each node is a latch of keeper,
+  hold device and inverter, and the test ``dynamic-5.3`` shows such a point
+  of CSA_CARRY_X1 with S at the spacer and C_T, D_F high settling with both
+  rails high.
+- The supply's energy in one transient cannot be split among the outputs
+  that it moved, so each of them carries the whole energy, less the
+  CV\ :sup:`2` of every load that the edge charged. This is what
+  ``signoff``'s arcs check compares for each output. A power tool that adds
+  a rail's and DONE's internal power for one edge counts that edge twice.
+- An operand only rises in a run, so its falling capacitance is taken as
+  its rising one. The precharge pin has both.
+- Leakage is read in the states that the cell rests in: precharge with
+  every pair at the spacer, then the precharge pin high with the spacer and
+  with each valid code. Each state is its own transient through precharge,
+  read after 2 us. The outputs must be low at the start and at their
+  function's level at the end, or the run fails; the test ``dynamic-5.2``
+  holds the spacer state to both rails low.
+- The tables take the cell's own index, a part of the library grid that ends
+  at the outputs' ``max_capacitance`` and the inputs' ``max_transition``.
+  The merged Liberty gives each index its own template, operand arcs as
+  ``combinational_rise`` with rise tables only, and the Verilog model one
+  delay for such a path.
+- The step follows an expected output edge of the cell's own, 30 ps plus
+  5 ps for each fF plus 2 % of the slew, because its outputs switch from a
+  slowly falling node and are slower than any static cell's.
+
+Against a fixed 0.2 ps step, on the schematic netlist of CSA_CARRY_X1
+(``tests/cases/dynamic/CSA_CARRY_X1.spice``) at typ_1p20V_25C for D_T (80
+points) and PC_N (320 points), the delays are within 0.13 %, the slews
+within 0.36 %, the energies within 0.28 % and the capacitances within
+0.24 %. With the library's own expected edge the PC_N run at
+slow_1p08V_125C took 127 s of CPU; with the cell's own it took 49 s, and
+D_T at typ 8.5 s. All eight runs of one corner took 114 s of CPU at
+slow_1p08V_125C on that netlist. The extracted cell will have more nodes,
+so the characterisation budget of the dynamic cells is not measured yet.
+These runs were made on 2026-12-23 on this change's sources. On a scratch
+``models`` configuration over the same schematic netlist at typ_1p20V_25C,
+with ``precharge = "!PC_N"`` and ``legal`` forbidding 11 on each pair,
+``signoff``'s logic, liberty and arcs checks passed the merged Liberty and
+the holding Verilog model (110 of 110 arcs items, leakage, capacitance and
+energy among them). That configuration is not committed, and its result is
+no substitute for the run on the extracted cell.
+
 Verilog models
 --------------
 

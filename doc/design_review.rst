@@ -227,6 +227,25 @@ First review
      - ``signoff run signoff/models.toml`` in ``make check`` on each
        landing: SIGNOFF PASS, 661 of 661 arcs items, 92 of 92 liberty
        items, in this change's run.
+   * - R23
+     - A plain operating point of a dynamic block with PC_N high and the
+       tree off settles with both rails high, the forbidden state, so
+       leakage read there was 2.2 times low at typ, and a ``.nodeset`` did
+       not hold at the slow corner. Any deck that holds PC_N high as a
+       static level measures a state that the cell never reaches.
+     - medium
+     - Every deck of the dynamic kind starts with PC_N low and the operands
+       at their levels, then raises PC_N, and leakage is read at the end of
+       a 2 us transient with the outputs judged at both ends. If
+       ``signoff`` reads another state, the item becomes a 'tool:' row with
+       what was seen.
+     - The tests ``dynamic-3.1`` (every edge deck starts with PC_N low),
+       ``dynamic-5.2`` (the spacer-state leakage deck starts and ends with
+       both rails low, on the schematic netlist) and ``dynamic-5.3`` (a
+       plain operating point of the same cell with S at the spacer and
+       C_T, D_F high puts both rails high). ``signoff``'s own leakage and
+       logic runs on the extracted cell come with its layout, which is not
+       drawn yet.
 
 Second review
 -------------

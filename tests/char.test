@@ -273,7 +273,7 @@ test char-6.3 {a result of another corner fails} -body {
 } -returnCodes error -match glob -result {*names corner slow_1p08V_125C}
 
 test char-6.4 {the templates are named by the grid's size} -body {
-    set text [char::header_text nokit_typ typ_1p20V_25C test]
+    set text [char::header_text nokit_typ typ_1p20V_25C test {}]
     regexp -all -inline {\w+_template \(\w+\)} $text
 } -result {{lu_table_template (delay_template_8x9)} {power_lut_template (energy_template_8x9)}}
 

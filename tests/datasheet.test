@@ -97,7 +97,7 @@ test datasheet-2.6 {a cell with no kit like cell has no kit section} -body {
 # WORST ARC
 proc arcs_of {pairs} {
     lmap {related rise fall} $pairs {
-        dict create related $related output Y when {} cell_rise $rise cell_fall $fall
+        dict create related $related output Y when {} edges {rise fall} cell_rise $rise cell_fall $fall
     }
 }
 
