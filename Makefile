@@ -9,12 +9,12 @@ CONFIG  := signoff/stageslice.toml
 MODELS_CONFIG := signoff/models.toml
 
 CELLS   := INV_X1 BUF_X2 TIEHI TIELO TAP FILL1 FILL2 FILL4 \
-           AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1
+           AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1 CSA_CARRY_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 SLOW    := slow_1p08V_125C
 # Cells with a datasheet: every cell with logic
-SHEET_CELLS := INV_X1 BUF_X2 TIEHI TIELO AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1
+SHEET_CELLS := INV_X1 BUF_X2 TIEHI TIELO AOI21_X1 OAI21_X1 AOI22_X1 NAND4_X1 NOR4_X1 C2_X1 CSA_CARRY_X1
 
 .PHONY: all layout extract char kitref between lib verilog datasheets block restream views check test signoff clean
 .DELETE_ON_ERROR:
@@ -125,10 +125,10 @@ build/verilog/%.v: build/lib/stageslice_$(TYPICAL).lib char/verilog.tcl char/lib
 datasheets: build/doc/library.rst
 
 build/doc/library.rst: char/datasheet.tcl char/library.tcl char/liberty.tcl \
-        lib/stageslice_$(TYPICAL).lib lib/stageslice_$(SLOW).lib $(KIT_LIB)
+        lib/stageslice_$(TYPICAL).lib lib/stageslice_$(SLOW).lib $(KIT_LIB) benches/leaf_figures.txt
 	rm -rf build/doc
 	tclsh char/datasheet.tcl -typical lib/stageslice_$(TYPICAL).lib -slow lib/stageslice_$(SLOW).lib \
-	    -kit $(KIT_LIB) -out build/doc $(SHEET_CELLS)
+	    -kit $(KIT_LIB) -bench benches/leaf_figures.txt -out build/doc $(SHEET_CELLS)
 
 # ROUTED BLOCK
 # OpenROAD places and routes the block on the cells' LEF, KLayout merges

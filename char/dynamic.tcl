@@ -3,7 +3,7 @@ namespace eval char {
     variable arm_ramp 0.0186    ;# its 20 to 80 % time on that rise, ns
     variable arm_settle_ns 0.1  ;# from the end of that rise to an operand edge
     variable evaluate {0.6 30}  ;# before the precharge pin falls: ns, and ns for each pF
-    variable leakage_ns 2000    ;# settle before leakage is read
+    variable leakage_ns 200000  ;# settle before leakage is read
     variable dynamic_fields {tin qin qvdd iin0 ivdd0 tend}
     variable output_fields {tout tearly tlate ystart yend}
 }
@@ -278,8 +278,9 @@ proc char::characterise_edges {description related corner netlist folder slews l
 # LEAKAGE OF A PRECHARGED CELL
 # The states that the cell rests in: precharge with the pairs at the spacer,
 # then the precharge pin high with the spacer and with each valid code. Each
-# is reached through precharge and read after a long settle, so the leakage
-# of the falling node's tail is over.
+# is reached through precharge and read after a long settle: the floating
+# inner nodes of the tree drift for tens of microseconds at 25 C, and a
+# state of CSA_CARRY_X1 read after 2 us was 32 % above its level at 200 us.
 proc char::dynamic_states {description} {
     set precharge [dict get $description precharge]
     set inputs [dict get $description inputs]

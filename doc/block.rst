@@ -340,9 +340,9 @@ Sign-off
 
 ``signoff run signoff/stageslice.toml --only routed -v`` names its items
 apart: one for each listed row cell (``uses/CELL``), ``lvs`` and
-``drc/KLayout``. Every item passes but the two dynamic cells, CSA_SUM_X1
-and CSA_CARRY_X1, which are not drawn yet. They stand in
-``signoff/pending`` as ``stageslice:routed:CSA_SUM_X1`` and
-``stageslice:routed:CSA_CARRY_X1`` until step 4 adds one dual-rail slice
-to the block. ``signoff`` does not judge the block's timing, antennas or
+``drc/KLayout``. Every item passes but the two dynamic cells: CSA_SUM_X1
+is not drawn yet, and the block has no instance of CSA_CARRY_X1. They stand
+in ``signoff/pending`` as ``stageslice:routed:CSA_SUM_X1`` and
+``stageslice:routed:uses/CSA_CARRY_X1`` until step 4b adds one dual-rail
+slice to the block. ``signoff`` does not judge the block's timing, antennas or
 density.

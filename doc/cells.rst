@@ -81,6 +81,11 @@ checks this on each built LEF.
    * - C2_X1
      - A, B, Y
      - (1.68, 1.26), (3.12, 1.26), (0.24, 0.84)
+   * - CSA_CARRY_X1
+     - S_T, S_F, C_T, C_F, D_T, D_F, PC_N, Y_T, Y_F, DONE
+     - (6.96, 2.52), (9.84, 2.10), (11.76, 2.52), (10.80, 2.10),
+       (14.64, 2.52), (16.08, 2.52), (5.04, 1.26), (4.08, 1.26),
+       (0.24, 2.10), (1.68, 2.10)
 
 A bare landing (0.29 x 0.21 um) is under the Metal1 least area of
 0.09 um2 (M1.d), so every input pad is at least 0.30 um high. The pads of a
@@ -172,6 +177,11 @@ ends, y <= 0.95 and y >= 1.57. The kit's _1 cells use 0.74 and 1.12 um.
      - 12
      - NMOS 0.68 and PMOS 1.10, except the NMOS of the Y-gated holding
        device and of A' in the holding pair, at 0.35
+   * - CSA_CARRY_X1
+     - 35
+     - 49.392
+     - 30
+     - listed below
 
 Widths
 ------
@@ -225,11 +235,10 @@ CSA_CARRY_X1
 ------------
 
 CSA_CARRY_X1 is the dual-rail carry of three dual-rail operands, one merged
-NMOS tree under two precharged nodes (``cells/CSA_CARRY_X1.cdl``). Its
-layout is not drawn yet. The tree takes S at the nodes, C in the middle and
-D next to the foot, as the review's schematic sum block does, so S and C
-arriving before D open the nodes onto the inner nodes, the case that the
-droop row measures:
+NMOS tree under two precharged nodes (``cells/CSA_CARRY_X1.cdl``). The tree
+takes S at the nodes, C in the middle and D next to the foot, as the
+review's schematic sum block does, so S and C arriving before D open the
+nodes onto the inner nodes, the case that the droop row measures:
 
 .. code-block:: text
 
@@ -260,34 +269,79 @@ input-complete.
      - carries the whole tree's current
    * - precharge PMOS, one per node
      - 0.50/0.13
-     - wins back the time that the hold device costs: XT rises to 50 % in
-       75 ps after PC_N falls at typ, against 114 ps at 0.30 um
+     - wins back the time that the hold device costs: in the schematic XT
+       rose to 50 % in 75 ps after PC_N fell at typ, against 114 ps at
+       0.30 um
    * - keeper PMOS, gate the output rail
-     - 0.15/0.30
-     - the longer gate keeps it weak; at 0.15/0.13 the evaluation was 60 ps
-       (34 %) slower at 23.4 fF
-   * - hold NMOS, node to FOOT, gate the output rail
-     - 0.15/0.13
-     - holds a fallen node after the spacer (review case S1)
+     - 0.30/0.60
+     - weak by its long gate, as 0.15/0.30 is; at 0.15/0.13 the evaluation
+       was 60 ps (34 %) slower at 23.4 fF. The 0.30 um width keeps the
+       active free of a step beside the gate
+   * - hold NMOS, gate the output rail, with a foot of its own on PC_N
+     - 0.30/0.13 and 0.30/0.13
+     - holds a fallen node after the spacer (review case S1). Its foot is
+       off in precharge, as the tree's is, so precharge never fights it;
+       a foot of its own keeps the tree's foot beside the D pair
    * - output inverters
      - 0.68/0.13 and 1.10/0.13
      - the template's X1 sizes, for the rails' ``max_capacitance``
    * - completion NAND2
      - 0.55/0.13 and 0.84/0.13
-     - light on XT and XF; XT on the NMOS next to DONE
+     - light on XT and XF; XF on the NMOS next to DONE, which lets each
+       node's two gates in the output group join in poly
 
-The rails' ``max_capacitance`` is 23.4 fF. With the X1 inverters, DONE after
-a NAND4_X1 and a NOR4_X1 (the extracted cells) fell 35 ps after the loaded
-rail at typ_1p20V_25C and 58 ps after it at slow_1p08V_125C at that load,
-and rose 100 ps and more after it; at 39 fF the rail fell after DONE at typ.
-These are schematic runs of this change in scratch decks in the style of
-``benches/review``, with the kit's junction estimate and no wiring, and the
-leaf bench repeats the figure on every landing (``signoff/stageslice.toml``,
-rows ``carry_*``).
+The rails' ``max_capacitance`` is 23.4 fF. In the schematic, with the X1
+inverters and the extracted NAND4_X1 and NOR4_X1, DONE after that pair fell
+35 ps after the loaded rail at typ_1p20V_25C and 58 ps after it at
+slow_1p08V_125C at that load, and rose 100 ps and more after it; at 39 fF
+the rail fell after DONE at typ. These are schematic runs of this change in
+scratch decks in the style of ``benches/review``. The leaf bench holds the
+extracted cell to the same figure on every landing (rows ``carry_*`` in
+``signoff/stageslice.toml``), where the wiring leaves 16.2 ps at typ and
+29.2 ps at slow on the fall.
+
+Layout
+~~~~~~
+
+The cell is 35 sites (16.80 um) wide. From the left it holds the output
+inverters and the completion NAND2, the keepers and precharge devices over
+the hold devices and their feet, the S chain of the tree, the C chain, and
+the D pair with the foot. Internal wiring runs on Metal2 in six rows on the
+Metal1 tracks, joined to the contact columns by Via1, and each column of the
+tree carries its net up in Metal1 only as far as its row. The rows that the
+tree needs were found by listing the tree's diffusion chains in every order
+and flip and fitting each net's span to a row: with XT and XF leaving on one
+side, D0 and D1 on the other and FOOT kept out of the tree, four rows
+suffice, and the other two carry the inputs. S_F and C_F join in Metal1 on
+track 5; S_T and C_T join in Metal2 on track 6. PC_N crosses the tree on
+track 5 and steps up to track 6 over the gap between the S and C groups, so
+that the landings of S_F and C_F under it stay free. Every pin holds a Via1
+landing on a Metal2 track, and no internal Metal2 lies over any landing.
+XT and XF carry labels in the layout, so the extracted netlist names them
+``xt`` and ``xf`` and benches probe them as ``xdut.xt``.
+
+The wiring capacitance that ``signoff extract`` gives, summed over the
+capacitors on each net (the devices' own junctions are in their models):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+   * - XT
+     - 4.47
+   * - XF
+     - 3.52
+   * - M2, M1, M0
+     - 1.66, 2.30, 2.03
+   * - D1, D0
+     - 1.37, 1.27
+   * - FOOT
+     - 0.56
 
 The switching points come from DC sweeps of stand-in devices with the
-cell's sizes in ``benches/leaf_carry.sp``. On the schematic (``signoff sim
-signoff/stageslice.toml leaf_carry --schematic``) they are:
+cell's sizes in ``benches/leaf_carry.sp``, at each corner of the leaf bench
+(``signoff sim signoff/stageslice.toml leaf_carry``):
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +355,3 @@ signoff/stageslice.toml leaf_carry --schematic``) they are:
    * - completion NAND2, both inputs together
      - 0.677 V
      - 0.610 V
-
-The node capacitance that extraction gives and the cell's width follow with
-its layout.
-

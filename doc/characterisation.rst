@@ -278,9 +278,13 @@ tree that is not input-complete) or moves against its input.
 - Leakage is read in the states that the cell rests in: precharge with
   every pair at the spacer, then the precharge pin high with the spacer and
   with each valid code. Each state is its own transient through precharge,
-  read after 2 us. The outputs must be low at the start and at their
-  function's level at the end, or the run fails; the test ``dynamic-5.2``
-  holds the spacer state to both rails low.
+  read after 200 us, because the tree's floating inner nodes drift for tens
+  of microseconds at 25 C: on the extracted cell at typ_1p20V_25C, with S
+  false and C and D true, the supply gave 421.8 pW after 2 us, 323.9 pW
+  after 20 us and 319.6 pW after 200 us, where ``signoff``'s own operating
+  point reads 319.5 pW. The outputs must be low at the start and at their
+  function's level at the end, or the run fails; the tests ``dynamic-5.2``
+  and ``dynamic-5.4`` hold the spacer state to both rails low.
 - The tables take the cell's own index, a part of the library grid that ends
   at the outputs' ``max_capacitance`` and the inputs' ``max_transition``.
   The merged Liberty gives each index its own template, operand arcs as
@@ -295,17 +299,24 @@ Against a fixed 0.2 ps step, on the schematic netlist of CSA_CARRY_X1
 points) and PC_N (320 points), the delays are within 0.13 %, the slews
 within 0.36 %, the energies within 0.28 % and the capacitances within
 0.24 %. With the library's own expected edge the PC_N run at
-slow_1p08V_125C took 127 s of CPU; with the cell's own it took 49 s, and
-D_T at typ 8.5 s. All eight runs of one corner took 114 s of CPU at
-slow_1p08V_125C on that netlist. The extracted cell will have more nodes,
-so the characterisation budget of the dynamic cells is not measured yet.
-These runs were made on 2026-12-23 on this change's sources. On a scratch
-``models`` configuration over the same schematic netlist at typ_1p20V_25C,
-with ``precharge = "!PC_N"`` and ``legal`` forbidding 11 on each pair,
-``signoff``'s logic, liberty and arcs checks passed the merged Liberty and
-the holding Verilog model (110 of 110 arcs items, leakage, capacitance and
-energy among them). That configuration is not committed, and its result is
-no substitute for the run on the extracted cell.
+slow_1p08V_125C took 127 s of CPU on that netlist; with the cell's own it
+took 49 s. These runs were made on 2026-12-23 on this change's sources.
+
+On the extracted cell, the sixteen runs of CSA_CARRY_X1 (eight at each
+corner) took 2 min 49 s on two cores (``taskset -c 2,3 make -j2`` of their
+results, 4 min 40 s of CPU), with leakage read after 2 us. The 200 us
+settle adds about 0.4 s for each of the twenty leakage states. That leaves
+about 7 minutes of the 10-minute budget on 2 cores for CSA_SUM_X1, whose
+tree has as many input edges.
+
+``signoff`` judges these tables on every landing, in ``signoff/stageslice.toml``
+and in ``signoff/models.toml`` (between grid points too), with ``precharge =
+"!PC_N"`` and ``legal`` forbidding 11 on each pair. Its logic check walks
+the gated function against the extracted cell and the holding Verilog
+model. Its leakage check notes that it leaves out the states whose DC
+operating point it loses, and at slow_1p08V_125C it compared two states of
+CSA_CARRY_X1, not three; the characteriser's own decks read every state
+through precharge, so no state is left out of the Liberty.
 
 Verilog models
 --------------

@@ -213,7 +213,8 @@ First review
        2.3 s against 7.9 s, NOR4_X1 A 8.6 s against 30.6 s, and the whole
        characterisation 13.8 against 39.4 min of CPU
        (``doc/characterisation.rst``); the 2-core clean-clone CI time in
-       ``doc/flow.rst``. The dynamic cells' time is not yet measured.
+       ``doc/flow.rst``. CSA_CARRY_X1 characterised in 2 min 49 s on two
+       cores, on its own index and expected edge; CSA_SUM_X1 follows.
    * - R22
      - A ``models`` configuration that lists only the cells with arcs fails
        its liberty check, so the tie, tap and fill cells cannot be left out,
@@ -241,11 +242,16 @@ First review
        what was seen.
      - The tests ``dynamic-3.1`` (every edge deck starts with PC_N low),
        ``dynamic-5.2`` (the spacer-state leakage deck starts and ends with
-       both rails low, on the schematic netlist) and ``dynamic-5.3`` (a
-       plain operating point of the same cell with S at the spacer and
-       C_T, D_F high puts both rails high). ``signoff``'s own leakage and
-       logic runs on the extracted cell come with its layout, which is not
-       drawn yet.
+       both rails low, on the schematic netlist), ``dynamic-5.4`` (the same
+       on the extracted cell at both corners) and ``dynamic-5.3`` (a plain
+       operating point of the cell with S at the spacer and C_T, D_F high
+       puts both rails high). ``signoff``'s logic and arcs checks pass
+       CSA_CARRY_X1 at both corners. Its leakage check notes that it leaves
+       out the states whose operating point it loses, and compared two of
+       three at slow_1p08V_125C; as no item fails, there is no 'tool:' row.
+       The first decks read leakage after 2 us, which at typ was 32 % high
+       in one state against ``signoff``'s operating point; the decks now
+       settle for 200 us (``doc/characterisation.rst``).
 
 Second review
 -------------
@@ -277,8 +283,11 @@ macro and the benches (``doc/dynamic.rst``), and each stands in
      - A hold NMOS per node, from the node to the foot's drain, gated by its
        output rail. At 0.15/0.13 um it held every corner, and it costs 18 %
        of the precharge time at typ.
-     - ``benches/review/case1_*.sp`` (schematic). Not yet run on a cell. The
-       functional bench gains a hold of 100 us at the slow corner in step 6.
+     - ``benches/review/case1_*.sp`` (schematic), and on the extracted
+       CSA_CARRY_X1 the leaf bench's row ``carry_hold`` on every landing:
+       548 mV below the lower switching point after 100 us at
+       slow_1p08V_125C. CSA_SUM_X1 follows in step 4b, and the functional
+       bench gains a hold of 100 us at the slow corner in step 6.
    * - S2
      - DONE is taken ahead of the output inverters. With 0.3 pF on one rail
        an X1 inverter crosses half supply 1.40 ns after D, while DONE after
@@ -289,7 +298,12 @@ macro and the benches (``doc/dynamic.rst``), and each stands in
        both edges at both corners, output inverters sized for it, and the
        functional bench run at that load. In the schematic DONE follows up
        to 25 fF with an X1 inverter and 50 fF with an X2.
-     - ``benches/review/case2_*.sp`` (schematic). Not yet run on a cell.
+     - ``benches/review/case2_*.sp`` (schematic), and on the extracted
+       CSA_CARRY_X1, with 23.4 fF on each rail, the leaf bench's rows
+       ``carry_done_rise`` and ``carry_done_fall`` on every landing (DONE
+       after the rail by 69.0 and 16.2 ps at typ, 116.1 and 29.2 ps at
+       slow). CSA_SUM_X1 follows in step 4b, the loaded functional runs in
+       step 6.
    * - S3
      - The macro's Liberty has no arcs from PRE falling. With operands valid
        before PRE falls, static timing reports the outputs about 2 ns too
@@ -298,7 +312,9 @@ macro and the benches (``doc/dynamic.rst``), and each stands in
      - Arcs from PRE falling to every result rail rising and to DONE rising,
        characterised with the operands already valid, and from PC_N rising
        in the leaf cells.
-     - Reasoning only. Not yet run. Step 5 adds the arcs.
+     - CSA_CARRY_X1's PC_N arcs in both edges, held to ngspice by
+       ``signoff``'s arcs check at both corners on every landing. The
+       macro's PRE arcs come with step 5.
    * - S4
      - A two-word Monte Carlo transient whose PRE rises with operands still
        valid recharges the tree's inner nodes (0.33 V and 0.17 V), and word

@@ -1,8 +1,9 @@
 Dynamic cells, macro and benches: rules ahead of the build
 ==========================================================
 
-The dynamic leaf cells, the tiler and the macro benches are not built yet.
-The plan for them stands, and the rules below are added to it. Each came
+CSA_CARRY_X1 is built to the leaf-cell rules below; CSA_SUM_X1, the tiler
+and the macro benches are not built yet. The plan for them stands, and the
+rules below are added to it. Each came
 from a case that a schematic simulation showed (``doc/design_review.rst``,
 rows S1 to S4), and each stays in ``signoff/pending`` until its part is built
 and its test runs.
@@ -15,7 +16,9 @@ Leaf cells
   off, the node is then held low without limit, and precharge never fights
   the hold device because the foot is off while PC_N is low. Start from
   0.15/0.13 um, and widen the precharge PMOS if the 18 % longer precharge
-  matters.
+  matters. CSA_CARRY_X1 gives each hold device a small foot of its own on
+  PC_N, which is off in precharge as the tree's foot is, so that the tree's
+  foot can sit beside the D pair in the layout (``doc/cells.rst``).
 - DONE must follow the result rails on both edges. The result rails get a
   ``max_capacitance`` in Liberty at which DONE, after the completion tree,
   still rises after the rail is valid and falls after it has fallen, at both

@@ -27,6 +27,16 @@ cells. That is 2 min 23 s more than the run of 35d1a7d below, of which
 the block itself is half a minute (next section), so the rest is the
 machine's load and the longer ``signoff`` run.
 
+Dynamic cells
+-------------
+
+The sixteen characterisation runs of CSA_CARRY_X1, eight at each corner on
+its own 5 x 4 index, took 2 min 49 s on two cores (``taskset -c 2,3 make
+-j2`` of their results on 2026-12-23, 4 min 40 s of CPU), with leakage
+read after 2 us; the 200 us settle adds about 8 s of CPU. The budget for
+both dynamic cells at both corners is 10 minutes on 2 cores, so about 7
+minutes are left for CSA_SUM_X1.
+
 Routed block
 ------------
 

@@ -363,7 +363,7 @@ test char-8.5 {the committed models hold the typical tables at the point} -body 
         set text [read $handle]
         close $handle
         foreach {- condition related output rise fall} [regexp -all -inline -line \
-                {^\s*(?:if \((.*)\) )?\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);} $text] {
+                {^\s*(?:if \((.*)\) )?\((\w+) => (\w+)\) = \(([0-9.]+)(?:, ([0-9.]+))?\);} $text] {
             incr count
             set found 0
             foreach timing [dict get [liberty::cell_named $library $name] pins $output timings] {
@@ -371,7 +371,9 @@ test char-8.5 {the committed models hold the typical tables at the point} -body 
                 set when [expr {[dict exists $timing when] ? [char::verilog_condition [dict get $timing when]] : {}}]
                 if {$when ne $condition} continue
                 incr found
+                # A path with one delay is an arc that only raises its output
                 foreach table {cell_rise cell_fall} printed [list $rise $fall] {
+                    if {$printed eq {} && ![dict exists $timing tables $table]} continue
                     set wanted [format %.3f [liberty::entry [dict get $timing tables $table] 0.0966 0.0234]]
                     if {$printed ne $wanted} {
                         lappend problems "$name $related $condition $table $printed $wanted"
@@ -384,7 +386,7 @@ test char-8.5 {the committed models hold the typical tables at the point} -body 
         }
     }
     list $count $problems
-} -result {34 {}}
+} -result {55 {}}
 
 # STATE-HOLDING CELLS
 proc c2_netlist {} {

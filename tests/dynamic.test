@@ -212,6 +212,20 @@ test dynamic-5.2 {the spacer-state leakage deck starts in precharge and ends wit
         {*}[lmap key {start0 start1 end0 end1 end2} {expr {abs([dict get $values $key]) < 0.01}}]
 } -result {1 1 1 1 1 1}
 
+test dynamic-5.4 {the extracted cell's spacer-state leakage deck ends with both rails low, at both corners} -body {
+    set description [char::describe CSA_CARRY_X1]
+    set state [lindex [char::dynamic_states $description] 1]
+    set extracted [file join $root build extracted CSA_CARRY_X1.spice]
+    set levels {}
+    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+        set log [char::ngspice [file join $scratch extracted_$corner] \
+            [char::dynamic_leakage_deck $description $corner $extracted $state]]
+        set values [dict get [char::measurements $log s {power start0 end0 start1 end1 start2 end2}] s]
+        lappend levels {*}[lmap key {end0 end1 end2} {expr {abs([dict get $values $key]) < 0.01}}]
+    }
+    set levels
+} -result {1 1 1 1 1 1}
+
 test dynamic-5.3 {a plain operating point with PC_N high, S at the spacer and C_T, D_F high settles with both rails high} -body {
     # Why the decks go through precharge: the tree is off, and each node
     # is a latch that the operating point may leave in either state.

@@ -401,9 +401,10 @@ test leaf-5.1 {the switching points of the ramp are the bench's within 1 mV} -bo
 } -result {agree agree}
 
 # DONE AFTER THE RAIL
-# The tables of the parts put together, at the typical corner. The cell's
-# own arcs come from tests/cases/leaf/carry_arcs_typ.lib until the
-# committed Liberty holds it. The bench's edges are 0.1 ns ramps, 0.06 ns
+# The tables of the parts put together, at the typical corner. The bench
+# here runs the cell's schematic, so its own arcs come from the schematic's
+# tables in tests/cases/dynamic/carry_typ.lib, not from the committed
+# Liberty of the extracted cell. The bench's edges are 0.1 ns ramps, 0.06 ns
 # from 20 to 80 %. Each table, made with straight ramps into a fixed load,
 # misses the chain's real edges and gate loads by a few percent, and on the
 # rise DONE, NAND4_X1 and NOR4_X1 all come out 5 to 8 ps slow. Those errors
@@ -412,7 +413,7 @@ test leaf-5.1 {the switching points of the ramp are the bench's within 1 mV} -bo
 # A figure off by a factor of 2, or the other edge's, still fails.
 proc done_estimates {edge} {
     global root cases
-    set carry [liberty::read [file join $cases carry_arcs_typ.lib]]
+    set carry [liberty::read [file join $root tests cases dynamic carry_typ.lib]]
     set parts [liberty::read [file join $root lib stageslice_typ_1p20V_25C.lib]]
     set slew [expr {0.6 * $leaf::ramp_ns}]
     set estimates {}
@@ -420,7 +421,7 @@ proc done_estimates {edge} {
         if {$edge eq "rise"} {
             lappend estimates [leaf::done_estimate $carry $parts rise $rail $related {} $slew]
         } else {
-            lappend estimates [leaf::done_estimate $carry $parts fall $rail PC_N $rail $slew]
+            lappend estimates [leaf::done_estimate $carry $parts fall $rail PC_N {} $slew]
         }
     }
     return $estimates

@@ -84,7 +84,7 @@ test template-2.1 {every cell but TAP holds the band} -body {
         }
     }
     list $count $missing
-} -result {13 {}}
+} -result {14 {}}
 
 test template-2.2 {TAP keeps the band beside its well tie} -body {
     band [file join $root build gds TAP.gds] TAP 0 1.26 0.30 3.14 0.66 1.26 0.96 3.14 0.30 2.30 0.66 3.14
@@ -147,7 +147,7 @@ test template-3.7 {every pin of the committed cells has a landing} -body {
         lappend problems {*}[pin_access::problems $path]
     }
     list [llength $paths] $problems
-} -result {14 {}}
+} -result {15 {}}
 
 removeDirectory template_scratch
 cleanupTests
