@@ -14,17 +14,20 @@ namespace eval char {
 # high is no start: with the tree off each node is a latch of keeper, hold
 # device and inverter, and settles with both rails high.
 proc char::edge_groups {description related} {
-    set groups {}
-    set arcs [lsearch -all -inline -index 1 -exact [lmap arc [dict get $description arcs] {
-        list [dict get $arc name] [dict get $arc related] $arc
-    }] $related]
+    set arcs {}
+    foreach arc [dict get $description arcs] {
+        if {[dict get $arc related] eq $related} {
+            lappend arcs $arc
+        }
+    }
     if {![llength $arcs]} {
         fail "[dict get $description name] has no arc from $related"
     }
+    set groups {}
     foreach edge {rise fall} {
         set states {}
-        foreach entry $arcs {
-            foreach state [dict get [lindex $entry 2] cases $edge] {
+        foreach arc $arcs {
+            foreach state [dict get $arc cases $edge] {
                 if {$state ni $states} {
                     lappend states $state
                 }
@@ -32,8 +35,7 @@ proc char::edge_groups {description related} {
         }
         foreach state $states {
             set moved {}
-            foreach entry $arcs {
-                set arc [lindex $entry 2]
+            foreach arc $arcs {
                 if {$state in [dict get $arc cases $edge]} {
                     lappend moved [dict get $arc output]
                 }
@@ -129,9 +131,8 @@ proc char::edge_deck {description related corner netlist points} {
             lappend lines "alter @v$related\[pwl\] = \[ 0 0 [lindex $ns 2] 0 [lindex $ns 3] $vdd \]"
         }
 
-        set out [expr {$edge eq "rise" ? "rise" : "fall"}]
-        lassign [expr {$out eq "rise" ? [list lower upper] : [list upper lower]}] early late
-        set settle [expr {$out eq "rise" ? "gt [expr {$vdd * (1 - $near)}]" : "lt [expr {$vdd * $near}]"}]
+        lassign [expr {$edge eq "rise" ? [list lower upper] : [list upper lower]}] early late
+        set settle [expr {$edge eq "rise" ? "gt [expr {$vdd * (1 - $near)}]" : "lt [expr {$vdd * $near}]"}]
         set conditions [lmap pin $moved {string cat "when v($pin) $settle"}]
         lappend lines "stop when time gt [lindex $ns 3] [join $conditions]" \
             "tran [format %.4gp [step $slew $load [dict get $description edge]]] [format %.6gn $stop]" \
@@ -145,9 +146,9 @@ proc char::edge_deck {description related corner netlist points} {
         set fields "tin=\$&tin qin=\$&qin qvdd=\$&qvdd iin0=\$&iin0 ivdd0=\$&ivdd0 tend=\$&tend"
         foreach pin $moved {
             set at [lsearch -exact $outputs $pin]
-            lappend lines "meas tran tout$at when v($pin)=$level(output) $out=1" \
-                "meas tran tearly$at when v($pin)=$level($early) $out=1" \
-                "meas tran tlate$at when v($pin)=$level($late) $out=1" \
+            lappend lines "meas tran tout$at when v($pin)=$level(output) $edge=1" \
+                "meas tran tearly$at when v($pin)=$level($early) $edge=1" \
+                "meas tran tlate$at when v($pin)=$level($late) $edge=1" \
                 "meas tran ystart$at find v($pin) at=[lindex $ns 2]" \
                 "let yend$at = v($pin)\[last\]"
             append fields " tout$at=\$&tout$at tearly$at=\$&tearly$at tlate$at=\$&tlate$at ystart$at=\$&ystart$at yend$at=\$&yend$at"
@@ -364,7 +365,11 @@ proc char::characterise_dynamic_leakage {description corner netlist folder} {
             fail "$log: the supply takes $watts W back in [state_text $state]"
         }
         lappend powers [format %.6g [expr {$watts * 1e12}]]
-        lappend levels [lmap at [lsearch -all $outputs *] {format %.4g [dict get $values end$at]}]
+        set level {}
+        for {set at 0} {$at < [llength $outputs]} {incr at} {
+            lappend level [format %.4g [dict get $values end$at]]
+        }
+        lappend levels $level
     }
     dict create cell [dict get $description name] corner $corner arc leakage \
         states $states leakage $powers mean [format %.6g [mean $powers]] outputs $outputs levels $levels

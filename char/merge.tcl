@@ -172,7 +172,7 @@ proc char::cell_text {description area results leakage} {
         foreach result $results {
             if {[dict get $result output] ne $pin} continue
             if {[dict get $result slews] ne $slews || [dict get $result loads] ne $loads} {
-                fail "$name: the result of arc [dict get $result arc] has another grid than the library's; run it again on the whole grid"
+                fail "$name: the result of arc [dict get $result arc] has another grid than the cell's; run it again on the whole grid"
             }
             # An operand of a precharged cell only ever raises its outputs
             set type [expr {[dict exists $result cell_fall] ? "combinational" : "combinational_rise"}]

@@ -8,6 +8,16 @@ Liberty, the datasheets, the routed block, the tcltest suite, then
 ``signoff run`` on ``signoff/stageslice.toml``, ``signoff/kitref.toml``
 and ``signoff/models.toml``.
 
+A clean clone of main at commit ce2f38e (CSA_CARRY_X1 drawn and
+characterised), run with ``bash .ci/run`` on 2026-12-23 with an empty HOME,
+``CI=true`` and restricted to two cores (``taskset -c 0,1``), took 14 min
+7 s (25 min 2 s of CPU). It ended with 310 tests passed, 0 failed and 3
+listed misses, ``SIGNOFF OPEN`` for the library with both faults caught,
+and ``SIGNOFF PASS`` for the kit cells and for ``signoff/models.toml`` with
+CSA_CARRY_X1 in it. The first commit of this step, fdb253e (the
+characteriser's dynamic kind, before the cell was drawn), took 11 min 20 s
+(20 min 9 s of CPU) the same way.
+
 A clean clone of main at commit 465ae0f (the 8 x 9 grid), run with
 ``bash .ci/run`` on 2026-12-23 with an empty HOME, ``CI=true`` and
 restricted to two cores (``taskset -c 0,1``), took 9 min 28 s (18 min
