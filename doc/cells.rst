@@ -303,7 +303,9 @@ extracted cell to the same figure on every landing (rows ``carry_*`` in
 Layout
 ~~~~~~
 
-The cell is 35 sites (16.80 um) wide. From the left it holds the output
+The cell is 35 sites (16.80 um) wide, so the slice pitch of step 5 is
+16.80 um plus CSA_SUM_X1's width and one TAP's (0.96 um). From the left it
+holds the output
 inverters and the completion NAND2, the keepers and precharge devices over
 the hold devices and their feet, the S chain of the tree, the C chain, and
 the D pair with the foot. Internal wiring runs on Metal2 in six rows on the
