@@ -122,6 +122,13 @@ proc char::inside {what time stop} {
     }
 }
 
+# Share of the swing between the slew thresholds, which turns an index
+# slew into the length of a straight ramp
+proc char::slew_share {} {
+    variable thresholds
+    expr {([dict get $thresholds upper] - [dict get $thresholds lower]) / 100.0}
+}
+
 # ARC RUN
 # A straight ramp whose 20 to 80 % time is the index slew; it is centred on
 # the input threshold, and the window after it grows with the load. A
@@ -133,7 +140,7 @@ proc char::schedule {description arc corner slews loads} {
     variable preset_ns
     foreach slew $slews { foreach load $loads { check_point $slew $load } }
     lassign [dict get $description window] base per_pf
-    set share [expr {([dict get $thresholds upper] - [dict get $thresholds lower]) / 100.0}]
+    set share [slew_share]
     set preset [expr {[dict get $description kind] eq "state" ? $preset_ns : 0}]
     set begin [expr {$start_ns + $preset}]
     set points {}

@@ -58,11 +58,7 @@ proc char::arcs_at {cell name slew load} {
         foreach timing [dict get $pin timings] {
             set related [dict get $timing related_pin]
             set when [when_of $timing]
-            # A combinational_rise arc has no fall tables
-            set edges {rise fall}
-            if {[dict exists $timing timing_type] && [dict get $timing timing_type] eq "combinational_rise"} {
-                set edges rise
-            }
+            set edges [liberty::edges $timing]
             set arc [dict create related $related output $output when $when edges $edges]
             foreach table [concat {*}[lmap edge $edges {list cell_$edge ${edge}_transition}]] {
                 if {![dict exists $timing tables $table]} {

@@ -8,6 +8,13 @@ namespace eval char {
     variable output_fields {tout tearly tlate ystart yend}
 }
 
+# The end of the precharge pin's rise that arms a run
+proc char::armed_at {} {
+    variable armed_ns
+    variable arm_ramp
+    expr {$armed_ns + $arm_ramp / [slew_share]}
+}
+
 # EDGE RUNS OF A PRECHARGED CELL
 # Every deck starts with the precharge pin low and the side pairs already at
 # their levels, then raises the precharge pin. An operating point with it
@@ -52,13 +59,12 @@ proc char::edge_groups {description related} {
 proc char::edge_schedule {description related slews loads} {
     variable thresholds
     variable armed_ns
-    variable arm_ramp
     variable arm_settle_ns
     variable evaluate
     foreach slew $slews { foreach load $loads { check_point $slew $load } }
     lassign [dict get $description window] base per_pf
-    set share [expr {([dict get $thresholds upper] - [dict get $thresholds lower]) / 100.0}]
-    set armed [expr {$armed_ns + $arm_ramp / $share}]
+    set share [slew_share]
+    set armed [armed_at]
     set precharge [dict get $description precharge]
     set points {}
     foreach group [edge_groups $description $related] {
@@ -85,7 +91,6 @@ proc char::edge_schedule {description related slews loads} {
 proc char::edge_deck {description related corner netlist points} {
     variable thresholds
     variable armed_ns
-    variable arm_ramp
     variable near
     set vdd [dict get [corner $corner] vdd]
     set precharge [dict get $description precharge]
@@ -94,8 +99,7 @@ proc char::edge_deck {description related corner netlist points} {
     foreach name {input output lower upper} {
         set level($name) [expr {$vdd * [dict get $thresholds $name] / 100.0}]
     }
-    set share [expr {([dict get $thresholds upper] - [dict get $thresholds lower]) / 100.0}]
-    set armed [expr {$armed_ns + $arm_ramp / $share}]
+    set armed [armed_at]
 
     set lines [list [header $description $corner $netlist]]
     foreach pin [dict get $description inputs] {
@@ -298,14 +302,11 @@ proc char::dynamic_states {description} {
 
 proc char::dynamic_leakage_deck {description corner netlist state} {
     variable armed_ns
-    variable arm_ramp
-    variable thresholds
     variable leakage_ns
     set vdd [dict get [corner $corner] vdd]
     set power [lindex [dict get $description supplies] 0]
     set precharge [dict get $description precharge]
-    set share [expr {([dict get $thresholds upper] - [dict get $thresholds lower]) / 100.0}]
-    set armed [expr {$armed_ns + $arm_ramp / $share}]
+    set armed [armed_at]
     set lines [list [header $description $corner $netlist]]
     dict for {pin value} $state {
         set high [expr {$value ? $vdd : 0}]

@@ -278,6 +278,15 @@ proc liberty::table {body template templates where} {
     dict create index_1 [dict get $indices index_1] index_2 [dict get $indices index_2] values $values
 }
 
+# The output edges that a timing group times: a combinational_rise arc
+# only raises its output
+proc liberty::edges {timing} {
+    if {[dict exists $timing timing_type] && [dict get $timing timing_type] eq "combinational_rise"} {
+        return rise
+    }
+    return {rise fall}
+}
+
 # LOOKUP
 # The entry at a grid point; a point between grid values is refused.
 proc liberty::entry {table slew load} {

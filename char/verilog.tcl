@@ -37,12 +37,8 @@ proc char::specify_lines {description cell} {
         }
         foreach timing $timings {
             # An arc that only raises its output has one delay
-            set tables {cell_rise cell_fall}
-            if {[dict get $description kind] eq "dynamic" && ![dict exists $timing tables cell_fall]} {
-                set tables cell_rise
-            }
             set delays {}
-            foreach table $tables {
+            foreach table [lmap edge [liberty::edges $timing] {string cat cell_ $edge}] {
                 if {![dict exists $timing tables $table]} {
                     fail "the Liberty arc of $name from [dict get $timing related_pin] to $output has no $table"
                 }
