@@ -7,47 +7,6 @@ draw::begin CSA_CARRY_X1 35
 # up in Metal1 only as far as its row, so the input pads above stay clear.
 set row {0.42 0.84 1.26 1.68 2.10 2.52}
 
-proc via {x y} {
-    draw::rect m2c [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-    draw::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    draw::rect metal2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
-}
-
-# Metal2 along a row from x1 to x2, with a via at each listed column
-proc run {y x1 x2 args} {
-    draw::rect metal2 [expr {$x1 - 0.145}] [expr {$y - 0.10}] [expr {$x2 + 0.145}] [expr {$y + 0.10}]
-    foreach x $args {
-        via $x $y
-    }
-}
-
-# Metal2 jog between two rows at x
-proc jog {x y1 y2} {
-    draw::rect metal2 [expr {$x - 0.10}] [expr {min($y1, $y2) - 0.10}] [expr {$x + 0.10}] [expr {max($y1, $y2) + 0.10}]
-}
-
-# NMOS contact column from y1 to y2, Metal1 from its cuts up to top
-proc ncolumn {x y1 y2 top} {
-    draw::cuts ndc $x $y1 $y2
-    draw::rect metal1 [expr {$x - 0.08}] [expr {$y1 - 0.05}] [expr {$x + 0.08}] $top
-}
-
-proc pcolumn {x y1 y2 bottom} {
-    draw::cuts pdc $x $y1 $y2
-    draw::rect metal1 [expr {$x - 0.08}] $bottom [expr {$x + 0.08}] [expr {$y2 + 0.05}]
-}
-
-# Poly contact with a Metal1 pad 0.21 high, for a via or a landing
-proc pad {x y {left 0.145} {right 0.145}} {
-    draw::gate_contact $x $y
-    draw::rect metal1 [expr {$x - $left}] [expr {$y - 0.105}] [expr {$x + $right}] [expr {$y + 0.105}]
-}
-
-proc label_net {name x y} {
-    box $x $y $x $y
-    label $name c metal1
-}
-
 # OUTPUT INVERTERS AND COMPLETION NAND2
 # XF drives the NAND2's device next to DONE, so the two gates of each
 # node sit side by side and join in poly.
@@ -67,26 +26,26 @@ draw::rect metal1 0.615 1.11 0.915 1.41
 draw::gate_contact 2.295 1.26
 draw::rect metal1 2.145 1.11 2.445 1.41
 
-ncolumn 0.765 0.34 0.88 0.93
+draw::ncolumn 0.765 0.34 0.88 0.93
 draw::rect metal1 0.685 0 0.845 0.93
-pcolumn 0.765 1.64 2.58 1.59
+draw::pcolumn 0.765 1.64 2.58 1.59
 draw::rect metal1 0.685 1.59 0.845 2.94
-ncolumn 2.295 0.37 0.78 0.93
+draw::ncolumn 2.295 0.37 0.78 0.93
 draw::rect metal1 2.215 0 2.375 0.93
-pcolumn 2.295 1.90 2.58 1.59
+draw::pcolumn 2.295 1.90 2.58 1.59
 draw::rect metal1 2.215 1.59 2.375 2.94
 
 # Y_F and Y_T
-ncolumn 0.255 0.36 0.88 2.63
-pcolumn 0.255 1.64 2.58 0.31
-ncolumn 2.805 0.36 0.88 2.63
-pcolumn 2.805 1.64 2.58 0.31
+draw::ncolumn 0.255 0.36 0.88 2.63
+draw::pcolumn 0.255 1.64 2.58 0.31
+draw::ncolumn 2.805 0.36 0.88 2.63
+draw::pcolumn 2.805 1.64 2.58 0.31
 draw::landing 0.24 2.10
 
 # DONE
-ncolumn 1.275 0.37 0.78 1.61
+draw::ncolumn 1.275 0.37 0.78 1.61
 draw::rect metal1 1.195 1.45 1.865 1.61
-pcolumn 1.785 1.90 2.58 1.45
+draw::pcolumn 1.785 1.90 2.58 1.45
 draw::rect metal1 1.535 1.995 1.865 2.205
 
 # KEEPERS, PRECHARGE AND HOLD DEVICES
@@ -108,23 +67,23 @@ foreach x {4.55 5.06} {
     draw::gate $x 0.37 2.85
 }
 draw::rect poly 4.55 1.11 5.06 1.41
-pad 3.805 1.26 0.15 0.42
+draw::contact_pad 3.805 1.26 0.15 0.42
 draw::rect metal1 3.655 1.11 3.955 1.41
-pad 4.805 1.26 0.15 0.38
+draw::contact_pad 4.805 1.26 0.15 0.38
 draw::rect metal1 4.655 1.11 4.955 1.41
 draw::gate_contact 5.805 2.10
 draw::rect metal1 5.59 1.995 6.02 2.205
 
 # XT and XF join their NMOS and PMOS columns over the pads
-ncolumn $p0 0.62 0.78 1.78
-pcolumn $p1 2.42 2.58 1.62
+draw::ncolumn $p0 0.62 0.78 1.78
+draw::pcolumn $p1 2.42 2.58 1.62
 draw::rect metal1 3.235 1.62 4.375 1.78
-ncolumn $p2 0.62 0.78 0.83
+draw::ncolumn $p2 0.62 0.78 0.83
 draw::rect metal1 4.725 0 4.885 0.83
-pcolumn $p3 2.42 2.58 1.62
+draw::pcolumn $p3 2.42 2.58 1.62
 draw::rect metal1 5.235 1.62 6.375 1.78
 foreach x [list $p0 $p2 $p4] {
-    pcolumn $x 2.42 2.58 2.37
+    draw::pcolumn $x 2.42 2.58 2.37
     draw::rect metal1 [expr {$x - 0.08}] 2.39 [expr {$x + 0.08}] 2.94
 }
 
@@ -141,18 +100,18 @@ foreach x $sf {
 }
 foreach x $st {
     draw::gate $x 0.12 2.67
-    pad $x 2.52
+    draw::contact_pad $x 2.52
 }
 foreach x {14.495 16.025} {
     draw::gate $x 0.12 2.67
 }
-pad 14.495 2.52 0.145 0.29
-pad 16.025 2.52 0.145 0.285
+draw::contact_pad 14.495 2.52 0.145 0.29
+draw::contact_pad 16.025 2.52 0.145 0.285
 foreach x {15.005 15.515} {
     draw::gate $x 0.12 1.83
 }
 draw::rect poly 15.005 1.53 15.515 1.83
-pad 15.26 1.68 0.15 0.15
+draw::contact_pad 15.26 1.68 0.15 0.15
 draw::rect metal1 15.11 1.53 15.41 1.83
 
 # S_F and C_F join in Metal1 on track 5, reaching into the gap between
@@ -172,51 +131,51 @@ foreach {x top} {
     11.48 1.785  11.99 0.945  12.50 1.365  13.01 1.365  13.52 0.525
     14.24 0.945  14.75 0.525  15.77 0.525  16.28 1.365
 } {
-    ncolumn $x 0.37 0.78 $top
+    draw::ncolumn $x 0.37 0.78 $top
 }
-ncolumn 6.295 0.37 0.78 1.78
-ncolumn 15.26 0.37 0.78 0.83
+draw::ncolumn 6.295 0.37 0.78 1.78
+draw::ncolumn 15.26 0.37 0.78 0.83
 draw::rect metal1 15.18 0 15.34 0.83
 
 # ROWS
-run [lindex $row 0] 0.765 6.295 6.295
-run [lindex $row 0] 6.805 13.52 6.805 13.52
-run [lindex $row 0] 14.75 15.77 14.75 15.77
-jog 0.765 0.42 1.26
-via 0.765 1.26
+draw::metal2_run [lindex $row 0] 0.765 6.295 6.295
+draw::metal2_run [lindex $row 0] 6.805 13.52 6.805 13.52
+draw::metal2_run [lindex $row 0] 14.75 15.77 14.75 15.77
+draw::metal2_jog 0.765 0.42 1.26
+draw::via 0.765 1.26
 
-run [lindex $row 1] 2.295 9.355 3.315 8.335 9.355
-jog 2.295 0.84 1.26
-via 2.295 1.26
-run [lindex $row 1] 11.99 14.24 11.99 14.24
+draw::metal2_run [lindex $row 1] 2.295 9.355 3.315 8.335 9.355
+draw::metal2_jog 2.295 0.84 1.26
+draw::via 2.295 1.26
+draw::metal2_run [lindex $row 1] 11.99 14.24 11.99 14.24
 
-run [lindex $row 2] 2.805 3.805 2.805 3.805
-run [lindex $row 2] 6.295 7.315 6.295 7.315
-run [lindex $row 2] 7.825 12.50 7.825 12.50
-run [lindex $row 2] 13.01 16.28 13.01 16.28
+draw::metal2_run [lindex $row 2] 2.805 3.805 2.805 3.805
+draw::metal2_run [lindex $row 2] 6.295 7.315 6.295 7.315
+draw::metal2_run [lindex $row 2] 7.825 12.50 7.825 12.50
+draw::metal2_run [lindex $row 2] 13.01 16.28 13.01 16.28
 
-run [lindex $row 3] 8.845 11.48 8.845 11.48
+draw::metal2_run [lindex $row 3] 8.845 11.48 8.845 11.48
 
 # PC_N runs from its pad over the hold devices, then on track 5 past
 # the S group, steps up to track 6 over the gap so that the S_F and C_F
 # landings below stay free, and comes down again to the foot.
-run [lindex $row 3] 4.805 6.31
-jog 4.805 1.26 1.68
-via 4.805 1.26
-jog 6.31 1.68 2.10
-run [lindex $row 4] 6.31 9.05
-jog 9.05 2.10 2.52
+draw::metal2_run [lindex $row 3] 4.805 6.31
+draw::metal2_jog 4.805 1.26 1.68
+draw::via 4.805 1.26
+draw::metal2_jog 6.31 1.68 2.10
+draw::metal2_run [lindex $row 4] 6.31 9.05
+draw::metal2_jog 9.05 2.10 2.52
 draw::rect metal2 8.95 2.42 11.37 2.62
-jog 11.27 2.52 2.10
+draw::metal2_jog 11.27 2.52 2.10
 draw::rect metal2 11.17 2.00 15.405 2.20
-jog 15.26 2.10 1.68
-via 15.26 1.68
+draw::metal2_jog 15.26 2.10 1.68
+draw::via 15.26 1.68
 
-run [lindex $row 5] 0.255 5.805 0.255
-jog 5.805 2.52 2.10
-via 5.805 2.10
-run [lindex $row 5] 7.06 8.59 7.06 8.08 8.59
-run [lindex $row 5] 11.735 12.755 11.735 12.755
+draw::metal2_run [lindex $row 5] 0.255 5.805 0.255
+draw::metal2_jog 5.805 2.52 2.10
+draw::via 5.805 2.10
+draw::metal2_run [lindex $row 5] 7.06 8.59 7.06 8.08 8.59
+draw::metal2_run [lindex $row 5] 11.735 12.755 11.735 12.755
 
 # PINS
 draw::pin S_T input 6.96 2.52
@@ -231,8 +190,8 @@ draw::pin Y_F output 0.24 2.10
 draw::pin DONE output 1.68 2.10
 draw::rails
 
-label_net XT 3.315 1.70
-label_net XF 6.295 1.70
+draw::net_label XT 3.315 1.70
+draw::net_label XF 6.295 1.70
 
 draw::finish [file normalize [file join [file dirname [info script]] ..]]
 quit -noprompt

@@ -99,6 +99,61 @@ proc draw::landing {x y} {
     rect metal1 {*}[template::landing $x $y]
 }
 
+# Via1 centred at x y, on its Metal1 landing, under Metal2 whose ends take
+# the endcap along x
+proc draw::via {x y} {
+    set cut [expr {$template::rule(V1.a) / 2.0 + $template::rule(M2.c)}]
+    set long [expr {$template::rule(V1.a) / 2.0 + $template::rule(M2.c1)}]
+    rect m2c [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    landing $x $y
+    rect metal2 [expr {$x - $long}] [expr {$y - $cut}] [expr {$x + $long}] [expr {$y + $cut}]
+}
+
+# Metal2 along y from x1 to x2, with a via at each listed column
+proc draw::metal2_run {y x1 x2 args} {
+    set cut [expr {$template::rule(V1.a) / 2.0 + $template::rule(M2.c)}]
+    set long [expr {$template::rule(V1.a) / 2.0 + $template::rule(M2.c1)}]
+    rect metal2 [expr {$x1 - $long}] [expr {$y - $cut}] [expr {$x2 + $long}] [expr {$y + $cut}]
+    foreach x $args {
+        via $x $y
+    }
+}
+
+# Metal2 across from y1 to y2 at x, as wide as a via's cover
+proc draw::metal2_jog {x y1 y2} {
+    set half [expr {$template::rule(V1.a) / 2.0 + $template::rule(M2.c)}]
+    rect metal2 [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Diffusion contacts from y1 to y2 at x with a Metal1 strip over them,
+# which runs on up to top (NMOS) or down to bottom (PMOS)
+proc draw::ncolumn {x y1 y2 top} {
+    set half [expr {$template::rule(Cnt.a) / 2.0}]
+    cuts ndc $x $y1 $y2
+    rect metal1 [expr {$x - $half}] [expr {$y1 - $template::rule(M1.c1)}] [expr {$x + $half}] $top
+}
+
+proc draw::pcolumn {x y1 y2 bottom} {
+    set half [expr {$template::rule(Cnt.a) / 2.0}]
+    cuts pdc $x $y1 $y2
+    rect metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$y2 + $template::rule(M1.c1)}]
+}
+
+# Poly contact at x y with Metal1 as high as a landing, reaching left and
+# right of x
+proc draw::contact_pad {x y {left 0.145} {right 0.145}} {
+    set half [expr {$template::rule(V1.a) / 2.0 + $template::rule(V1.c)}]
+    gate_contact $x $y
+    rect metal1 [expr {$x - $left}] [expr {$y - $half}] [expr {$x + $right}] [expr {$y + $half}]
+}
+
+# A name for an inner net at a point of its Metal1, which is no port
+proc draw::net_label {name x y} {
+    box $x $y $x $y
+    label $name c metal1
+}
+
 # Write the layout, the GDS and the abstract. The GDS is written in this
 # session because Magic 8.3 drops the pSD mask hint when it saves a .mag.
 proc draw::finish {root} {

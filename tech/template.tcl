@@ -46,6 +46,8 @@ namespace eval template {
         V1.a    0.19
         V1.c    0.01
         V1.c1   0.05
+        M2.c    0.005
+        M2.c1   0.05
         NW.c    0.31
         NW.d    0.31
         NW.e    0.24
