@@ -537,5 +537,126 @@ test leaf-8.3 {the hold margin is the lower switching point less the highest lev
     leaf::agree [dict get $bench hold_margin_mv] $margin 0.01
 } -result agree
 
+# PRECHARGE AFTER EVALUATION
+# The macro lets a stage precharge only after the next stage has evaluated,
+# well after its own tree has discharged. Here PC_N falls 3 ns after its
+# rise on the extracted cell, one deck for each word with every pair valid
+# from the operating point, and each arc takes its slowest word.
+namespace eval leaf {
+    variable words {TTT TTF TFT TFF FTT FTF FFT FFF}
+    variable settle_ns 3.0        ;# from the end of PC_N's rise to its fall
+}
+
+proc leaf::precharge_run {corner word slew load} {
+    variable settle_ns
+    set vdd [dict get [char::corner $corner] vdd]
+    set half [expr {$vdd / 2}]
+    set share [char::slew_share]
+    set rise_end [expr {0.05 + 0.0186 / $share}]
+    set fall_start [expr {$rise_end + $settle_ns}]
+    set fall_end [expr {$fall_start + $slew / $share}]
+    set high [expr {[regexp -all T $word] >= 2 ? "y_t" : "y_f"}]
+    set netlist [file join $::root build extracted CSA_CARRY_X1.spice]
+    set lines [list ".include \"$netlist\"" "vvdd vdd 0 $vdd" \
+        "xdut s_t s_f c_t c_f d_t d_f pc_n y_t y_f done vdd 0 CSA_CARRY_X1" \
+        "vpc pc_n 0 pwl(0 0 0.05n 0 ${rise_end}n $vdd ${fall_start}n $vdd ${fall_end}n 0)"]
+    foreach pair {s c d} letter [split $word {}] {
+        lappend lines "v${pair}_t ${pair}_t 0 [expr {$letter eq "T" ? $vdd : 0}]" \
+            "v${pair}_f ${pair}_f 0 [expr {$letter eq "F" ? $vdd : 0}]"
+    }
+    foreach pin {y_t y_f done} {
+        lappend lines "c$pin $pin 0 ${load}p"
+    }
+    lappend lines .control "set num_threads=1" "tran 1p [expr {$fall_end + 1.0}]n" \
+        "meas tran tin when v(pc_n)=$half fall=1" \
+        "meas tran rail_level find v($high) at=${fall_start}n" "meas tran done_level find v(done) at=${fall_start}n" \
+        "meas tran rail when v($high)=$half fall=1" "meas tran done when v(done)=$half fall=1" \
+        {echo "CHAR run tin=$&tin rail_level=$&rail_level done_level=$&done_level rail=$&rail done=$&done"} .endc
+    set found [run precharge_${corner}_$word $corner $lines run {tin rail_level done_level rail done}]
+    risen $word $found $vdd
+    dict create [string toupper $high] [expr {1e9 * ([dict get $found rail] - [dict get $found tin])}] \
+        DONE [expr {1e9 * ([dict get $found done] - [dict get $found tin])}]
+}
+
+# The rail and DONE must be within 1 % of VDD as PC_N falls
+proc leaf::risen {word found vdd} {
+    foreach level {rail_level done_level} {
+        if {[dict get $found $level] < 0.99 * $vdd} {
+            error "$word: [string map {_level {}} $level] at [dict get $found $level] V as PC_N falls, not yet high"
+        }
+    }
+}
+
+# Each output's slowest fall over the words, in ns
+proc leaf::precharge_delays {corner slew load} {
+    variable words
+    set delays [dict create]
+    foreach word $words {
+        dict for {pin delay} [precharge_run $corner $word $slew $load] {
+            dict lappend delays $pin $delay
+        }
+    }
+    dict map {pin values} $delays {greatest $values}
+}
+
+# The bar of a table entry, in ns: 5 % of it or 2 ps, whichever is more
+proc leaf::table_bar {entry} {
+    if {![string is double -strict $entry]} {
+        error "the table entry \"$entry\" is not a number"
+    }
+    expr {max(0.05 * $entry, 0.002)}
+}
+
+proc precharge_figures {} {
+    global precharge
+    if {![info exists precharge]} {
+        set precharge [leaf::precharge_delays slow_1p08V_125C 0.0186 0.001]
+    }
+    return $precharge
+}
+
+# Each rail's and DONE's figure against its PC_N fall table at 18.6 ps
+# and 1 fF
+proc precharge_against {path} {
+    set library [liberty::read $path]
+    set result {}
+    foreach pin {Y_T Y_F DONE} {
+        set entry [leaf::lookup [leaf::table [leaf::arc $library CSA_CARRY_X1 $pin PC_N] cell_fall] 0.0186 0.001]
+        lappend result [leaf::agree [dict get [precharge_figures] $pin] $entry [leaf::table_bar $entry]]
+    }
+    return $result
+}
+
+test leaf-9.1 {the bar is 5 % of the entry above 40 ps and 2 ps below} -body {
+    lmap entry {0.3 0.0401 0.04 0.0399 0.01} {format %.6f [leaf::table_bar $entry]}
+} -result {0.015000 0.002005 0.002000 0.002000 0.002000}
+
+test leaf-9.2 {an entry just past its bar misses, one at it agrees, either side} -body {
+    set bar [leaf::table_bar 0.3]
+    list [leaf::agree 0.315 0.3 $bar] [leaf::agree 0.285 0.3 $bar] \
+        [leaf::agree 0.3151 0.3 $bar] [leaf::agree 0.2849 0.3 $bar]
+} -result {agree agree {0.3151 against 0.3, +0.0151 off} {0.2849 against 0.3, -0.0151 off}}
+
+test leaf-9.3 {a garbled table entry fails} -body {
+    leaf::table_bar 0.29o
+} -returnCodes error -result {the table entry "0.29o" is not a number}
+
+test leaf-9.4 {a rail just over 1 % short of VDD as PC_N falls fails the word, one just within passes} -body {
+    list [catch {leaf::risen TTT {rail_level 1.0691 done_level 1.08} 1.08} message] $message \
+        [catch {leaf::risen TTT {rail_level 1.0693 done_level 1.0693} 1.08}]
+} -result {1 {TTT: rail at 1.0691 V as PC_N falls, not yet high} 0}
+
+test leaf-9.5 {DONE short of VDD as PC_N falls fails the word} -body {
+    leaf::risen FFF {rail_level 1.08 done_level 0.6} 1.08
+} -returnCodes error -result {FFF: done at 0.6 V as PC_N falls, not yet high}
+
+test leaf-9.6 {the slow Liberty's precharge arcs at 18.6 ps and 1 fF are the settled cell's within 5 % or 2 ps} -body {
+    precharge_against [file join $root lib stageslice_slow_1p08V_125C.lib]
+} -result {agree agree agree}
+
+test leaf-9.7 {the tables taken while the tree was still discharging miss the settled cell} -body {
+    lmap verdict [precharge_against [file join $cases precharge_early_slow.lib]] {expr {$verdict ne "agree"}}
+} -result {1 1 1}
+
 removeDirectory leaf_scratch
 cleanupTests
