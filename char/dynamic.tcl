@@ -2,7 +2,7 @@ namespace eval char {
     variable armed_ns 0.05      ;# the precharge pin starts to rise here
     variable arm_ramp 0.0186    ;# its 20 to 80 % time on that rise, ns
     variable arm_settle_ns 0.1  ;# from the end of that rise to an operand edge
-    variable evaluate {0.6 30}  ;# before the precharge pin falls: ns, and ns for each pF
+    variable evaluate {3 30}    ;# before the precharge pin falls: ns, and ns for each pF
     variable leakage_ns 200000  ;# settle before leakage is read
     variable dynamic_fields {tin qin qvdd iin0 ivdd0 tend}
     variable output_fields {tout tearly tlate ystart yend}
@@ -55,7 +55,10 @@ proc char::edge_groups {description related} {
 
 # Times of one point: the related edge starts at begin, after the precharge
 # pin has risen (an operand edge) or after the block has evaluated (the
-# precharge pin's fall)
+# precharge pin's fall). The fall waits until the tree's inner nodes have
+# discharged as well as the outputs, because charge still on them leaves
+# precharge less to restore and the delay reads short. At slow_1p08V_125C
+# and 1 fF every discharged node is within 0.2 mV of ground after 3 ns.
 proc char::edge_schedule {description related slews loads} {
     variable thresholds
     variable armed_ns
@@ -168,6 +171,7 @@ proc char::edge_deck {description related corner netlist points} {
 # moved, as it cannot be told apart in one transient.
 proc char::edge_figures {description point values vdd} {
     variable settled
+    variable near
     set outputs [dict get $description outputs]
     set edge [dict get $point edge]
     set where "[dict get $point edge] at slew [dict get $point slew] ns, load [dict get $point load] pF, [state_text [dict get $point state]]"
@@ -190,6 +194,10 @@ proc char::edge_figures {description point values vdd} {
         }
         if {abs($ystart - $before) > 0.1 * $vdd} {
             fail "$pin starts at $ystart V, not at $before V ($where)"
+        }
+        # Only the precharge pin falls, and only once the cell has evaluated
+        if {$edge eq "fall" && abs($ystart - $before) > $near * $vdd} {
+            fail "$pin is at $ystart V as the precharge pin falls, not yet within [expr {100 * $near}] % of $before V ($where)"
         }
         if {abs($yend - $after) > $settled * $vdd} {
             fail "$pin is at $yend V at the run's end, not yet within [expr {100 * $settled}] % of $after V ($where)"

@@ -262,8 +262,8 @@ tree that is not input-complete) or moves against its input.
 - Every deck starts with the precharge pin low and the side pairs already
   at their levels. The precharge pin rises 0.05 ns in, with the grid's
   fastest edge. An operand edge starts 0.1 ns after that rise, and the
-  precharge pin's fall 0.6 ns plus 30 ns for each pF of load after it,
-  once the block has evaluated. An operating point with the precharge pin
+  precharge pin's fall 3 ns plus 30 ns for each pF of load after it, once
+  the tree has discharged (below). An operating point with the precharge pin
   high is never a start. With the tree off each node is a latch of keeper,
   hold device and inverter, and the test ``dynamic-5.3`` shows such a point
   of CSA_CARRY_X1 with S at the spacer and C_T, D_F high settling with both
@@ -294,19 +294,87 @@ tree that is not input-complete) or moves against its input.
   5 ps for each fF plus 2 % of the slew, because its outputs switch from a
   slowly falling node and are slower than any static cell's.
 
+The precharge pin falls only once the tree's inner nodes have discharged
+as well as the outputs. Charge still on them leaves precharge less to
+restore, so a fall taken early reads fast. In the macro a stage precharges
+only after the next stage has evaluated, long after its own tree has
+discharged. The wait comes from runs of the extracted CSA_CARRY_X1 in every
+word, at 18.6 ps and 1 fF, each delay that of the slowest word and each
+level the highest of a node that the word discharges, as PC_N falls:
+
+.. list-table:: PC_N falling, 18.6 ps, 1 fF
+   :header-rows: 1
+
+   * - wait after PC_N's rise
+     - to Y_T, slow
+     - to Y_F, slow
+     - to DONE, slow
+     - to DONE, typ
+     - discharged node, slow
+   * - 1 ns
+     - 311.9 ps
+     - 301.3 ps
+     - 318.1 ps
+     - 201.9 ps
+     - 1.5 mV
+   * - 2 ns
+     - 312.6 ps
+     - 303.0 ps
+     - 319.6 ps
+     - 202.4 ps
+     - 0.20 mV
+   * - 3 ns
+     - 312.7 ps
+     - 303.2 ps
+     - 320.1 ps
+     - 202.6 ps
+     - 0.11 mV
+   * - 10 ns
+     - 313.0 ps
+     - 303.2 ps
+     - 321.1 ps
+     - 203.1 ps
+     - 0.03 mV
+   * - 20 ns
+     - 313.1 ps
+     - 303.2 ps
+     - 321.6 ps
+     - 203.4 ps
+     - 0.02 mV
+
+After 3 ns every discharged node is within 0.2 mV of ground at both
+corners and at 1 and 23.4 fF (at 1 ns and 23.4 fF the slow corner still
+leaves 9.9 mV), and a wait of up to 20 ns moves the rails' delays by less
+than 0.5 ps. DONE's fall still grows slowly, because the node between the
+completion NAND2's devices charges up through the XF device (0.74 V after
+3 ns and 0.81 V after 20 ns at slow_1p08V_125C, word TTT), but by less
+than 0.5 % up to 20 ns. The 30 ns for each pF lets a rail at a heavier
+load settle as well, and adds 0.7 ns at 23.4 fF. A run fails when an
+output that the fall moves is more than 0.5 % short of VDD as the fall
+begins.
+
+Against runs with PC_N falling 10 ns after its rise, at every point of the
+cell's index and in every word, from decks of their own with a 1 ps step,
+the three precharge arcs' ``cell_fall`` tables are within 0.34 % at both
+corners. The test ``leaf-9.6`` runs the slow corner's 18.6 ps and 1 fF
+point in every word, with PC_N falling 3 ns after its rise, against the
+committed Liberty on every landing. These runs were made on 2026-12-23 on
+this change's sources.
+
 Against a fixed 0.2 ps step, on the schematic netlist of CSA_CARRY_X1
 (``tests/cases/dynamic/CSA_CARRY_X1.spice``) at typ_1p20V_25C for D_T (80
-points) and PC_N (320 points), the delays are within 0.13 %, the slews
-within 0.36 %, the energies within 0.28 % and the capacitances within
-0.24 %. With the library's own expected edge the PC_N run at
-slow_1p08V_125C took 127 s of CPU on that netlist; with the cell's own it
-took 49 s. These runs were made on 2026-12-23 on this change's sources.
+points) and PC_N (320 points), the delays are within 0.15 %, the slews
+within 1.9 %, the energies within 0.21 % and the capacitances within
+0.55 %. The worst slew is that of a rail rising on PC_N's rise at 40 ps
+and 23.4 fF, 166.5 ps against 169.8 ps. With the library's own expected
+edge the PC_N run at slow_1p08V_125C took 250 s of CPU on that netlist;
+with the cell's own it took 79 s. These runs were made on 2026-12-23 on
+this change's sources.
 
 On the extracted cell, the sixteen runs of CSA_CARRY_X1 (eight at each
-corner) took 2 min 49 s on two cores (``taskset -c 2,3 make -j2`` of their
-results, 4 min 40 s of CPU), with leakage read after 2 us. The 200 us
-settle adds about 0.4 s for each of the twenty leakage states. That leaves
-about 7 minutes of the 10-minute budget on 2 cores for CSA_SUM_X1, whose
+corner) took 3 min 52 s on two cores (``taskset -c 2,3 make -j2`` of their
+results, 6 min 10 s of CPU), with leakage read after 200 us. That leaves
+about 6 minutes of the 10-minute budget on 2 cores for CSA_SUM_X1, whose
 tree has as many input edges.
 
 ``signoff`` judges these tables on every landing, in ``signoff/stageslice.toml``

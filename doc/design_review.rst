@@ -213,7 +213,7 @@ First review
        2.3 s against 7.9 s, NOR4_X1 A 8.6 s against 30.6 s, and the whole
        characterisation 13.8 against 39.4 min of CPU
        (``doc/characterisation.rst``); the 2-core clean-clone CI time in
-       ``doc/flow.rst``. CSA_CARRY_X1 characterised in 2 min 49 s on two
+       ``doc/flow.rst``. CSA_CARRY_X1 characterised in 3 min 52 s on two
        cores, on its own index and expected edge; CSA_SUM_X1 follows.
    * - R22
      - A ``models`` configuration that lists only the cells with arcs fails
@@ -252,6 +252,12 @@ First review
        The first decks read leakage after 2 us, which at typ was 32 % high
        in one state against ``signoff``'s operating point; the decks now
        settle for 200 us (``doc/characterisation.rst``).
+   * - R24
+     - The characteriser let PC_N fall before the tree had discharged, so
+       slow precharge arcs read up to 7 % fast.
+     - high
+     - PC_N falls 3 ns plus 30 ns for each pF after its rise.
+     - Test ``leaf-9.6`` on every landing.
 
 Second review
 -------------

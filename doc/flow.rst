@@ -41,10 +41,10 @@ Dynamic cells
 -------------
 
 The sixteen characterisation runs of CSA_CARRY_X1, eight at each corner on
-its own 5 x 4 index, took 2 min 49 s on two cores (``taskset -c 2,3 make
--j2`` of their results on 2026-12-23, 4 min 40 s of CPU), with leakage
-read after 2 us; the 200 us settle adds about 8 s of CPU. The budget for
-both dynamic cells at both corners is 10 minutes on 2 cores, so about 7
+its own 5 x 4 index, took 3 min 52 s on two cores (``taskset -c 2,3 make
+-j2`` of their results on 2026-12-23, 6 min 10 s of CPU), with leakage
+read after 200 us and PC_N falling 3 ns after its rise. The budget for
+both dynamic cells at both corners is 10 minutes on 2 cores, so about 6
 minutes are left for CSA_SUM_X1.
 
 Routed block

@@ -38,6 +38,18 @@ proc point {args} {
         slew 0.0966 load 0.0234 ramp 0.161 begin 0.181 middle 0.2615 stop 4.278] $args
 }
 
+# One point of PC_N's fall with S, C and D true, at the slow corner
+proc fall_point {args} {
+    dict merge [dict create edge fall state {S_T 1 S_F 0 C_T 1 C_F 0 D_T 1 D_F 0} outputs {Y_T DONE} \
+        slew 0.0186 load 0.001 ramp 0.031 begin 3.111 middle 3.1265 stop 6.142] $args
+}
+
+proc fall_values {args} {
+    dict merge {tin 3.1265e-9 qin 2e-15 qvdd -1e-14 iin0 0 ivdd0 0 tend 3.6e-9
+        tout0 3.44e-9 tearly0 3.40e-9 tlate0 3.48e-9 ystart0 1.08 yend0 0
+        tout2 3.45e-9 tearly2 3.41e-9 tlate2 3.47e-9 ystart2 1.08 yend2 0} $args
+}
+
 proc values {args} {
     dict merge {tin 2.615e-10 qin -3.5e-15 qvdd -2.5e-14 iin0 0 ivdd0 0 tend 1.2e-9
         tout0 5.6e-10 tearly0 5.0e-10 tlate0 6.2e-10 ystart0 0 yend0 1.2
@@ -133,12 +145,18 @@ test dynamic-3.1 {every edge deck starts in precharge: PC_N low at time 0} -body
     set bad
 } -result {}
 
-test dynamic-3.2 {an operand edge comes after PC_N has risen, and PC_N falls after the block has evaluated} -body {
+test dynamic-3.2 {an operand edge comes after PC_N has risen, and PC_N falls 3 ns plus 30 ns for each pF after that} -body {
     set description [char::describe CSA_CARRY_X1]
     set operand [lindex [char::edge_schedule $description D_T 0.0966 0.0234] 0]
-    set fall [lindex [char::edge_schedule $description PC_N 0.0966 {0.001 0.0234}] end]
-    list [format %.4f [dict get $operand begin]] [dict get $fall edge] [format %.4f [dict get $fall begin]]
-} -result {0.1810 fall 1.3830}
+    set falls {}
+    foreach point [char::edge_schedule $description PC_N 0.0966 {0.001 0.0234}] {
+        if {[dict get $point edge] eq "fall"} {
+            lappend falls $point
+        }
+    }
+    list [format %.4f [dict get $operand begin]] [format %.4f [dict get [lindex $falls 0] begin]] \
+        [format %.4f [dict get [lindex $falls end] begin]]
+} -result {0.1810 3.1110 3.7830}
 
 test dynamic-3.3 {one transient measures every output that the edge moves} -body {
     set description [char::describe CSA_CARRY_X1]
@@ -193,6 +211,20 @@ test dynamic-4.7 {an edge log without an output's measurements fails} -body {
     close $handle
     char::measurements $log p1 {tin qin qvdd iin0 ivdd0 tend tout0}
 } -returnCodes error -match glob -result {*p1 has no tout0*}
+
+test dynamic-4.8 {a rail just over 0.5 % short of VDD as PC_N falls fails} -body {
+    char::edge_figures [char::describe CSA_CARRY_X1] [fall_point] [fall_values ystart0 1.0745] 1.08
+} -returnCodes error -match glob -result {*Y_T is at 1.0745 V as the precharge pin falls, not yet within 0.5 % of 1.08 V*}
+
+test dynamic-4.9 {DONE just over 0.5 % short of VDD as PC_N falls fails} -body {
+    char::edge_figures [char::describe CSA_CARRY_X1] [fall_point] [fall_values ystart2 1.0745] 1.08
+} -returnCodes error -match glob -result {*DONE is at 1.0745 V as the precharge pin falls*}
+
+test dynamic-4.10 {outputs just within 0.5 % of VDD as PC_N falls pass} -body {
+    set figures [char::edge_figures [char::describe CSA_CARRY_X1] [fall_point] \
+        [fall_values ystart0 1.0747 ystart2 1.0747] 1.08]
+    format %.1f [expr {1000 * [dict get $figures outputs Y_T delay]}]
+} -result 313.5
 
 # LEAKAGE
 test dynamic-5.1 {leakage states: precharge, the spacer with PC_N high, then each valid code} -body {
