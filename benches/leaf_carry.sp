@@ -35,10 +35,7 @@ Vlate2 late2 0 pwl(0 0 10n 0 {10n+tr} {vdd} {tspacer} {vdd} {tspacer+tr} 0)
 * XF CASE
 * Word one S=0 C=0 D=0 raises Y_F and leaves M1, M0 and D0 low. Word two
 * S=0 C=1 D=1 opens XF onto them a nanosecond before D_T drops XT, which
-* is then held. Of the 64 word pairs, this one and its mirror droop a node
-* that stays high the most at both corners: C_F falling at the spacer
-* pulls the floating inner nodes furthest below ground, so XF ends 6 to
-* 8 mV lower than after S=0 C=1 D=0.
+* is then held.
 xdut_f 0 both early2 early1 late2 late1 pc_n yt_f yf_f done_f vdd 0 CSA_CARRY_X1
 Cyt_f yt_f 0 {cload}
 Cyf_f yf_f 0 {cload}

@@ -282,6 +282,22 @@ to the spacer, until $precharge falls.\n\n"
 }
 
 # LEAF BENCH FIGURES
+# The leaf bench's words, a cell each: droop follows the droop margin's
+# definition and names the word that the table holds, rise follows the table
+# and says what the rise of DONE after the rail is of. A figure of one word
+# is not the cell's margin, so a cell without them has no datasheet.
+namespace eval char {
+    variable leaf_words {
+        CSA_CARRY_X1 {
+            droop {The table gives it for the word FFF followed by FTT with D 1 ns after S and C, and\
+its mirror. In the word FTF followed by FTT with S arriving after C and D, the margin is below the\
+100 mV allowance at both corners (failing).}
+            rise {The rise figure is that of the bench's word; after FTT, the word FFT with S arriving\
+last gives less, and DONE still rises after the rail.}
+        }
+    }
+}
+
 # Lines of CELL CORNER FIGURE VALUE, after comment lines that name the run
 proc char::bench_figures {path} {
     set handle [open $path]
@@ -310,8 +326,12 @@ proc char::bench_figures {path} {
 }
 
 proc char::bench_text {name corners bench} {
+    variable leaf_words
     if {![dict exists $bench figures $name]} {
         fail "datasheet: the leaf bench figures hold nothing for $name"
+    }
+    if {![dict exists $leaf_words $name]} {
+        fail "datasheet: char/datasheet.tcl names no leaf bench word for $name"
     }
     set rows {}
     foreach {figure label} {
@@ -341,10 +361,12 @@ proc char::bench_text {name corners bench} {
     append text "From the leaf bench ([dict get $bench run]). The hold margin is the lower switching\
 point less the highest level of a fallen node held for 100 us with the operands at the spacer, judged\
 at the slow corner only. DONE after the rail is the time from the loaded rail (at\
-``max_capacitance``) to DONE through a NAND4_X1 and a NOR4_X1, both at 50 %. The droop margin is\
-the lowest level of the node that must stay high under charge sharing, less the higher switching\
-point, with nominal devices, and must keep 100 mV for mismatch.\n\n"
+``max_capacitance``) to DONE through a NAND4_X1 and a NOR4_X1 whose output drives one INV_X1\
+input, both at 50 %. The droop margin is the lowest level of the node that must stay high under\
+charge sharing, less the higher switching point, with nominal devices, and must keep 100 mV for\
+mismatch. [dict get $leaf_words $name droop]\n\n"
     append text [simple_table [concat figure $corners] $rows] \n
+    append text "[dict get $leaf_words $name rise]\n\n"
 }
 
 proc char::datasheet_text {name libraries kit command {bench {}}} {

@@ -258,6 +258,13 @@ First review
      - high
      - PC_N falls 3 ns plus 30 ns for each pF after its rise.
      - Test ``leaf-9.6`` on every landing.
+   * - R25
+     - The leaf figures are of the bench's word, not the cell's margins:
+       FTF then FTT with S last leaves 63 mV of droop margin at typ, 56 at
+       slow.
+     - medium
+     - The datasheet names both words.
+     - A ``signoff/pending`` row.
 
 Second review
 -------------
@@ -308,8 +315,8 @@ macro and the benches (``doc/dynamic.rst``), and each stands in
        CSA_CARRY_X1, with 23.4 fF on each rail, the leaf bench's rows
        ``carry_done_rise`` and ``carry_done_fall`` on every landing (DONE
        after the rail by 69.0 and 16.2 ps at typ, 116.1 and 29.2 ps at
-       slow). CSA_SUM_X1 follows in step 4b, the loaded functional runs in
-       step 6.
+       slow in the leaf bench's word). CSA_SUM_X1 follows in step 4b, the
+       loaded functional runs in step 6.
    * - S3
      - The macro's Liberty has no arcs from PRE falling. With operands valid
        before PRE falls, static timing reports the outputs about 2 ns too

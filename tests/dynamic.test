@@ -348,4 +348,11 @@ test dynamic-7.7 {a slower PC_N fall is picked over a rise-only arc, in both ord
     list [dict get [char::slowest_arc $arcs] edge] [dict get [char::slowest_arc [lreverse $arcs]] edge]
 } -result {fall fall}
 
+test dynamic-7.8 {bench figures of a cell whose leaf bench word is not written fail} -body {
+    set figures [dict create typ_1p20V_25C {hold_margin_mv 609.4 done_after_rail_rise_ps 69.0
+        done_after_rail_fall_ps 16.2 droop_margin_mv 269.8 vm_inv_v 0.609 vm_nand_v 0.677}]
+    set bench [dict create run {a run} figures [dict create CSA_SUM_X1 $figures]]
+    char::bench_text CSA_SUM_X1 typ_1p20V_25C $bench
+} -returnCodes error -match glob -result {*names no leaf bench word for CSA_SUM_X1}
+
 cleanupTests
