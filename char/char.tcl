@@ -6,7 +6,9 @@ namespace eval char {
     variable settled 0.02    ;# share of the swing an output may still lack at the run's end
     variable preset_ns 1.0   ;# side pins of a state-holding cell settle before the edge
     variable hold_step_ns 5  ;# each step of the hold run
-    variable near 0.005      ;# share of the swing that ends a run: the output this near its rail
+    variable near 0.005      ;# share of the swing that ends a run: the output this near its rail;
+                             # also the most that an output of a dynamic cell may lack as its
+                             # precharge pin falls
     variable edge {7 1400 0.02} ;# expected output edge: ps, ps for each pF, ps for each ps of slew
     variable edge_steps 20   ;# steps in the expected output edge
     variable fixed_step {}   ;# ps at every point, for a reference run
